@@ -1,0 +1,60 @@
+# alder-slice: views, unit tests and sign-off
+PYTHON ?= python3.11
+VENV := build/venv
+HDL21 := build/venv-hdl21
+CELLS := alder_tap_1 alder_endcap_1
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/alder_site.lef
+SPICE := $(CELLS:%=build/spice/%.spice)
+SOURCES := $(wildcard alder/*.py)
+
+.PHONY: all views test unit signoff venvs commit-views clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+views: $(GDS) $(LEF) $(SPICE)
+
+venvs: $(VENV)/ready $(HDL21)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(HDL21)/ready: netlist/requirements.txt
+	$(PYTHON) -m venv $(HDL21)
+	$(HDL21)/bin/pip install --quiet --disable-pip-version-check -r netlist/requirements.txt
+	touch $@
+
+# LAYOUT AND ABSTRACTS
+build/gds/%.gds: cells/%.stick $(SOURCES) $(VENV)/ready
+	$(VENV)/bin/python -m alder.compile $< $@
+
+build/lef/%.lef: cells/%.stick build/gds/%.gds $(SOURCES) $(VENV)/ready
+	$(VENV)/bin/python -m alder.lef $< build/gds/$*.gds $@
+
+build/lef/alder_site.lef: $(SOURCES) $(VENV)/ready
+	$(VENV)/bin/python -m alder.lef --site $@
+
+# SCHEMATICS
+build/spice/%.spice: netlist/%.py netlist/write_spice.py $(HDL21)/ready
+	$(HDL21)/bin/python -m netlist.write_spice build/spice $*
+
+# The committed views are copies of the built ones; the [[rebuilt]] check compares them.
+commit-views: views
+	cp $(SPICE) spice/
+	cp $(LEF) lef/
+
+unit: views
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: views
+	signoff run signoff/alder.toml
+
+test: unit
+	signoff run signoff/alder.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,390 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from alder import stick as sticks
+from alder import tech, template as tp
+from alder.tech import RULES, nm
+
+# SIZES DERIVED FROM THE RULES
+CONTACT = RULES["Cnt.a"]
+CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
+END_DIFFUSION = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]     # Activ edge to gate
+SHARED_DIFFUSION = 2 * RULES["Cnt.f"] + RULES["Cnt.a"]               # gate to gate
+TIE_ACTIV = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
+TIE_LENGTH = 2 * CONTACT + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]
+TIE_PSD = 0.09              # pSD around a p-well tie, so the island meets pSD.a and pSD.k
+TIE_COLUMN = 2 * tp.SITE_WIDTH
+SUBTIE_SPAN = (0.30, 6.20)  # substrate tie Activ, clear of both rails' Metal1
+RING_COLUMN = round(RULES["nmosi.b"] - tp.ACTIV_EDGE, 3)
+WIRE = 0.20                 # Metal1 to Metal3 wires
+VIA1_PAD = {"m1": (RULES["V1.a"] + 2 * RULES["V1.c"], RULES["V1.a"] + 2 * RULES["V1.c1"]),
+            "m2": (RULES["V1.a"] + 2 * RULES["M2.c"], RULES["V1.a"] + 2 * RULES["M2.c1"])}
+VIA2_PAD = {"m2": (RULES["V2.a"] + 2 * RULES["V2.c"], RULES["V2.a"] + 2 * RULES["V2.c1"]),
+            "m3": (RULES["V2.a"] + 2 * RULES["V2.c1"], RULES["V2.a"] + 2 * RULES["M3.c"])}
+GATE_PAD = CONTACT + 2 * RULES["Cnt.d"]
+LAYER = {"m1": tech.METAL1, "m2": tech.METAL2, "m3": tech.METAL3}
+PIN = {"m1": tech.METAL1_PIN, "m2": tech.METAL2_PIN, "m3": tech.METAL3_PIN}
+TEXT = {"m1": tech.METAL1_TEXT, "m2": tech.METAL2_TEXT, "m3": tech.METAL3_TEXT}
+
+
+class CompileError(sticks.StickError):
+    pass
+
+
+def on_grid(value):
+    return abs(value / tech.GRID - round(value / tech.GRID)) < 1e-6
+
+
+def box(x0, y0, x1, y1):
+    return db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+
+
+def centred(x, y, width, height):
+    return box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+class Cell:
+    """The shapes of one cell while it is drawn, by layer, with the pins and labels."""
+
+    def __init__(self, stick):
+        self.stick = stick
+        self.shapes = {}
+        self.pins = []          # (layer key, net, Box)
+
+    def add(self, layer, shape):
+        self.shapes.setdefault(layer, db.Region())
+        self.shapes[layer].insert(shape)
+
+    def region(self, layer):
+        return self.shapes.get(layer, db.Region()).merged()
+
+    def fail(self, line, message):
+        raise CompileError(self.stick.path, line, message)
+
+
+# COLUMNS
+
+def place(cell):
+    """x of each column's left side and the cell's width; devices are laid out here too."""
+    x, starts, devices = 0.0, [], None
+    for column in cell.stick.columns:
+        starts.append(x)
+        if column.kind == "subtie":
+            x += tp.ACTIV_EDGE + TIE_ACTIV + RULES["NBL.f"]
+        elif column.kind == "ring":
+            x += RING_COLUMN
+        elif column.kind == "tie":
+            x += TIE_COLUMN
+        else:
+            devices = lay_devices(cell, x)
+            x = devices["end"] + tp.ACTIV_EDGE
+    sites = max(math.ceil(round(x / tp.SITE_WIDTH, 6)), cell.stick.sites)
+    if cell.stick.sites and sites > cell.stick.sites:
+        cell.fail(0, f"the contents need {sites} sites, more than the {cell.stick.sites} stated")
+    return starts, round(sites * tp.SITE_WIDTH, 3), devices
+
+
+def lay_devices(cell, x0):
+    """Gate and diffusion-contact x of the P and N rows, which share one skeleton."""
+    rows = cell.stick.rows
+    p, n = rows["p"], rows["n"]
+    if [len(s) for s in p.segments] != [len(s) for s in n.segments]:
+        cell.fail(n.line, "the prow and nrow must have the same gates and breaks, column by column")
+    gates, diffusions, spans, x = [], [], [], x0 + tp.ACTIV_EDGE
+    for p_segment, n_segment in zip(p.segments, n.segments):
+        left = x
+        diffusions.append(x + RULES["Cnt.c"] + CONTACT / 2)
+        x += END_DIFFUSION
+        pairs = list(zip(p_segment[1::2], n_segment[1::2]))
+        for k, (p_gate, n_gate) in enumerate(pairs):
+            if p_gate.net != n_gate.net:
+                cell.fail(n.line, f"gate {len(gates)} has {p_gate.net} in the prow and {n_gate.net} in the nrow; split gates are not supported")
+            lengths = {tech.L_MIN if gate.l is None else gate.l for gate in (p_gate, n_gate)}
+            if len(lengths) > 1:
+                cell.fail(n.line, f"gate {len(gates)} has two lengths")
+            length = lengths.pop()
+            for size in (p_gate.w, n_gate.w, length):
+                if not on_grid(size):
+                    cell.fail(n.line, f"gate {len(gates)}: {size} um is off the {tech.GRID} um grid")
+            if length < tech.L_MIN:
+                cell.fail(n.line, f"gate {len(gates)}: L {length} is below the {tech.L_MIN} um of Gat.a")
+            gates.append((tech.snap(x), length, p_gate, n_gate))
+            x += length
+            if k < len(pairs) - 1:
+                diffusions.append(x + RULES["Cnt.f"] + CONTACT / 2)
+                x += SHARED_DIFFUSION
+        diffusions.append(x + RULES["Cnt.f"] + CONTACT / 2)
+        x += END_DIFFUSION
+        spans.append((left, x))
+        x += RULES["Act.b"]
+    return {"gates": gates, "diffusions": [tech.snap(d) for d in diffusions], "spans": spans,
+            "end": spans[-1][1]}
+
+
+# DRAWING
+
+def draw(stick):
+    cell = Cell(stick)
+    starts, width, devices = place(cell)
+    cell.width, cell.devices = width, devices
+    kinds = [column.kind for column in stick.columns]
+    well_left = starts[kinds.index("ring")] if "ring" in kinds else 0.0
+    height = tp.HEIGHT
+
+    # wells and buried layer
+    cell.add(tech.NBULAY, box(well_left, 0, width, height))
+    cell.add(tech.NWELL, box(well_left, 0, width, tp.RING_HEIGHT))
+    cell.add(tech.NWELL, box(well_left, tp.NWELL_Y, width, height))
+
+    # rails
+    half = tp.RAIL_WIDTH / 2
+    pin(cell, "m1", "VSS", box(0, -half, width, half))
+    pin(cell, "m1", "VDD", box(0, height - half, width, height + half))
+
+    # bias strips on every slice; the end cap stops them
+    if "ring" not in kinds:
+        for net, y in (("VPW", tp.VPW_STRIP_Y), ("VNW", tp.VNW_STRIP_Y)):
+            if net not in stick.ports:
+                cell.fail(0, f"a slice carries the {net} strip, so {net} must be a port")
+            pin(cell, "m3", net, centred(width / 2, y, width, tp.STRIP_WIDTH))
+
+    holes = db.Region()
+    for start, column in zip(starts, stick.columns):
+        if column.kind == "subtie":
+            draw_subtie(cell, column, start)
+        elif column.kind == "ring":
+            cell.add(tech.NWELL, box(start, 0, start + RULES["nmosi.d"], height))
+        elif column.kind == "tie":
+            draw_tie(cell, column, start)
+            holes.insert(box(start, tp.PSD_Y, start + TIE_COLUMN, height))
+    if devices:
+        draw_devices(cell, devices)
+        cell.shapes[tech.PSD] = cell.region(tech.PSD) + (db.Region(box(0, tp.PSD_Y, width, height)) - holes)
+    for route in stick.routes:
+        draw_route(cell, route)
+    check_metal1(cell)
+    return cell
+
+
+def pin(cell, layer, net, shape):
+    cell.add(LAYER[layer], shape)
+    cell.pins.append((layer, net, shape))
+
+
+def contacts_along(cell, x, low, high, line):
+    """Centres of a column of contacts in Activ from low to high."""
+    span = high - low - 2 * RULES["Cnt.c"]
+    if span < CONTACT - 1e-9:
+        cell.fail(line, f"{high - low:.3f} um of Activ is too narrow for a contact")
+    count = int((span - CONTACT) / CONTACT_PITCH + 1e-9) + 1
+    first = (low + high) / 2 - (count - 1) * CONTACT_PITCH / 2
+    return [tech.snap(first + k * CONTACT_PITCH) for k in range(count)]
+
+
+def draw_contacts(cell, x, ys, metal_to=None):
+    """Contacts at x, ys with their Metal1 strip, stretched to y = metal_to if given."""
+    for y in ys:
+        cell.add(tech.CONT, centred(x, y, CONTACT, CONTACT))
+    end = RULES["M1.c1"] + CONTACT / 2
+    low, high = ys[0] - end, ys[-1] + end
+    if metal_to is not None:
+        low, high = min(low, metal_to), max(high, metal_to)
+    cell.add(tech.METAL1, box(x - CONTACT / 2, low, x + CONTACT / 2, high))
+
+
+def draw_subtie(cell, column, start):
+    if column.nets[0] != "VSS":
+        cell.fail(column.line, "a substrate tie is on VSS")
+    left = start + tp.ACTIV_EDGE
+    x = left + TIE_ACTIV / 2
+    low, high = SUBTIE_SPAN
+    cell.add(tech.ACTIV, box(left, low, left + TIE_ACTIV, high))
+    grow = RULES["pSD.c1"]
+    cell.add(tech.PSD, box(left - grow, low - grow, left + TIE_ACTIV + grow, high + grow))
+    ys = contacts_along(cell, x, low, high, column.line)
+    draw_contacts(cell, x, ys)
+    pin(cell, "m1", "VSS", box(x - WIRE / 2, 0, x + WIRE / 2, ys[-1] + CONTACT / 2 + RULES["M1.c1"]))
+
+
+def draw_tie(cell, column, start):
+    well, nwell = column.nets
+    x = start + TIE_COLUMN / 2
+    for net, wanted, y in ((well, "VPW", tp.VPW_STRIP_Y), (nwell, "VNW", tp.VNW_STRIP_Y)):
+        if net == "-":
+            continue
+        if net != wanted:
+            cell.fail(column.line, f"this tie lands on the {wanted} strip, not on {net}")
+        cell.add(tech.ACTIV, centred(x, y, TIE_ACTIV, TIE_LENGTH))
+        if wanted == "VPW":
+            cell.add(tech.PSD, centred(x, y, TIE_ACTIV + 2 * TIE_PSD, TIE_LENGTH + 2 * TIE_PSD))
+        pitch = CONTACT_PITCH / 2
+        for dy in (-pitch, pitch):
+            cell.add(tech.CONT, centred(x, y + dy, CONTACT, CONTACT))
+        m1 = centred(x, y, VIA1_PAD["m1"][0], TIE_LENGTH - 2 * RULES["Cnt.c"] + 2 * RULES["M1.c1"])
+        m2 = centred(x, y, WIRE, RULES["M2.d"] / WIRE + 0.04)
+        pin(cell, "m1", net, m1)
+        pin(cell, "m2", net, m2)
+        cell.add(tech.VIA1, centred(x, y, RULES["V1.a"], RULES["V1.a"]))
+        cell.add(tech.VIA2, centred(x, y, RULES["V2.a"], RULES["V2.a"]))
+
+
+def draw_devices(cell, devices):
+    rows = cell.stick.rows
+    diffusions, gates = devices["diffusions"], devices["gates"]
+    segment_gates = [len(segment) // 2 for segment in rows["n"].segments]
+    index, column_of_gate = 0, 0
+    for s, (left, right) in enumerate(devices["spans"]):
+        count = segment_gates[s]
+        for kind in ("p", "n"):
+            segment = rows[kind].segments[s]
+            nets = segment[0::2]
+            widths = [gate.w for gate in segment[1::2]]
+            for k in range(count):
+                start = left if k == 0 else diffusions[index + k]
+                end = right if k == count - 1 else diffusions[index + k + 1]
+                cell.add(tech.ACTIV, row_box(cell, kind, start, end, widths[k], rows[kind].line))
+            for j, net in enumerate(nets):
+                near = [widths[k] for k in (j - 1, j) if 0 <= k < count]
+                low, high = row_span(kind, min(near))
+                if kind == "p":
+                    high = min(high, tp.HEIGHT - tp.RAIL_WIDTH / 2 - RULES["M1.e"] - RULES["M1.c1"] + RULES["Cnt.c"])
+                ys = contacts_along(cell, diffusions[index + j], low, high, rows[kind].line)
+                rail = sticks.RAILS[kind]
+                to = (tp.HEIGHT if kind == "p" else 0.0) if net == rail else None
+                draw_contacts(cell, diffusions[index + j], ys, to)
+        for k in range(count):
+            gx, length, p_gate, n_gate = gates[column_of_gate + k]
+            n_low, _ = row_span("n", n_gate.w)
+            _, p_high = row_span("p", p_gate.w)
+            cell.add(tech.GATPOLY, box(gx, n_low - RULES["Gat.c"], gx + length, p_high + RULES["Gat.c"]))
+        column_of_gate += count
+        index += count + 1
+
+
+def row_span(kind, w):
+    if kind == "n":
+        return tp.NMOS_TOP - w, tp.NMOS_TOP
+    return tp.PMOS_BOTTOM, tp.PMOS_BOTTOM + w
+
+
+def row_box(cell, kind, x0, x1, w, line):
+    room = (tp.NMOS_TOP - tp.NMOS_BOTTOM) if kind == "n" else (tp.PMOS_TOP - tp.PMOS_BOTTOM)
+    if w < 2 * RULES["Cnt.c"] + CONTACT - 1e-9:
+        cell.fail(line, f"W {w} is below the {2 * RULES['Cnt.c'] + CONTACT:.2f} um that a contacted diffusion needs")
+    if w > room + 1e-9:
+        cell.fail(line, f"W {w} does not fit the {room:.2f} um of the {kind} row")
+    low, high = row_span(kind, w)
+    return box(x0, low, x1, high)
+
+
+# ROUTES
+
+def x_of(cell, point, line):
+    if point.axis == "t":
+        x = point.index * tp.M2_PITCH
+        if not 0 < x < cell.width - 1e-9:
+            cell.fail(line, f"Metal2 track {point.index} is not inside the cell")
+        return x
+    if not cell.devices:
+        cell.fail(line, "the cell has no devices to route to")
+    found = cell.devices["diffusions"] if point.axis == "d" else [g[0] + g[1] / 2 for g in cell.devices["gates"]]
+    if point.index >= len(found):
+        cell.fail(line, f"there is no {'diffusion' if point.axis == 'd' else 'gate'} {point.index}")
+    return found[point.index]
+
+
+def draw_route(cell, route):
+    xy = [(x_of(cell, p, route.line), p.track * tp.TRACK) for p in route.points]
+    top = round(tp.HEIGHT / tp.TRACK)
+    for p in route.points:
+        if p.track > top:
+            cell.fail(route.line, f"track {p.track} is above the cell's top track {top}")
+    if route.layer == "gc":
+        draw_gate_contact(cell, route, *xy[0])
+    elif route.layer in ("via1", "via2"):
+        x, y = xy[0]
+        pads = VIA1_PAD if route.layer == "via1" else VIA2_PAD
+        for layer, (w, h) in pads.items():
+            cell.add(LAYER[layer], centred(x, y, w, h))
+        size = RULES["V1.a"] if route.layer == "via1" else RULES["V2.a"]
+        cell.add(tech.VIA1 if route.layer == "via1" else tech.VIA2, centred(x, y, size, size))
+    else:
+        for (x0, y0), (x1, y1) in zip(xy, xy[1:]):
+            shape = box(x0, y0, x1, y1).enlarged(nm(WIRE / 2), nm(WIRE / 2))
+            if route.pin:
+                pin(cell, route.layer, route.net, shape)
+            else:
+                cell.add(LAYER[route.layer], shape)
+
+
+def draw_gate_contact(cell, route, x, y):
+    point = route.points[0]
+    if point.axis != "g":
+        cell.fail(route.line, "a gate contact sits on a gate, g<k>,<track>")
+    gate = cell.devices["gates"][point.index]
+    if gate[2].net != route.net:
+        cell.fail(route.line, f"gate {point.index} is {gate[2].net}, not {route.net}")
+    low = tp.NMOS_TOP + RULES["Cnt.e"] + CONTACT / 2
+    high = tp.PMOS_BOTTOM - RULES["Cnt.e"] - CONTACT / 2
+    if not low - 1e-9 <= y <= high + 1e-9:
+        cell.fail(route.line, f"a gate contact must lie between the rows, {low:.3f} to {high:.3f} um")
+    cell.add(tech.GATPOLY, centred(x, y, GATE_PAD, GATE_PAD))
+    cell.add(tech.CONT, centred(x, y, CONTACT, CONTACT))
+    cell.add(tech.METAL1, centred(x, y, CONTACT, CONTACT + 2 * RULES["M1.c1"]))
+
+
+def check_metal1(cell):
+    for piece in cell.region(tech.METAL1).each():
+        if piece.area() < RULES["M1.d"] * 1e6:
+            b = piece.bbox()
+            cell.fail(0, f"Metal1 at ({b.center().x / 1000:g}, {b.center().y / 1000:g}) is under the {RULES['M1.d']} um2 of M1.d; route it")
+
+
+# OUTPUT
+
+def layout(stick):
+    """A klayout.db.Layout holding the compiled cell."""
+    cell = draw(stick)
+    result = db.Layout()
+    result.dbu = 0.001
+    top = result.create_cell(stick.name)
+    for (layer, datatype), region in sorted(cell.shapes.items()):
+        top.shapes(result.layer(layer, datatype)).insert(region.merged())
+    for layer, net, shape in cell.pins:
+        top.shapes(result.layer(*PIN[layer])).insert(shape)
+        top.shapes(result.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(shape.center())))
+    top.shapes(result.layer(*tech.PRBOUNDARY)).insert(box(0, 0, cell.width, tp.HEIGHT))
+    return result
+
+
+def compile_file(source, target):
+    """Compile source to target; nothing is written when the stick or the compile fails."""
+    result = layout(sticks.read(source))
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(target.name + ".part")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    result.write(str(partial), options)
+    os.replace(partial, target)
+    return result
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m alder.compile CELL.stick OUT.gds", file=sys.stderr)
+        return 2
+    try:
+        compile_file(argv[1], argv[2])
+    except sticks.StickError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,280 @@
+import klayout.db as db
+import pytest
+
+from alder import compile as compiler
+from alder import stick as sticks
+from alder import tech, template as tp
+from alder.tech import RULES, nm
+from conftest import STICKS, band, labels, region
+
+INVERTER = STICKS["alder_inv_test"].read_text()
+GATE_STICK = "cell alder_gate_test\nports A VDD VSS VPW VNW\nprow VDD A({p}) VDD\nnrow VSS A({n}) VSS\n"
+
+
+def inverter_with(old, new):
+    """The inverter stick with one piece of text replaced."""
+    assert old in INVERTER
+    return INVERTER.replace(old, new, 1)
+
+
+def gates(layout):
+    """The P and N gates (GatPoly over Activ) as lists of boxes, left to right."""
+    channel = region(layout, tech.GATPOLY) & region(layout, tech.ACTIV)
+    found = {}
+    for kind, half in (("p", band(-1, tp.NWELL_Y, 100, tp.HEIGHT + 1)), ("n", band(-1, -1, 100, tp.NWELL_Y))):
+        pieces = list((channel & half).each())
+        assert all(piece.is_box() for piece in pieces)
+        found[kind] = sorted((piece.bbox() for piece in pieces), key=lambda b: b.left)
+    return found
+
+
+def full_width_rows(metal, width):
+    """(bottom, top) in nm of each horizontal band where the metal spans x = 0 to width."""
+    spans = []
+    for polygon in metal.each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            b = piece.bbox()
+            if piece.is_box() and b.left <= 0 and b.right >= width:
+                spans.append((b.bottom, b.top))
+    joined = []
+    for bottom, top in sorted(spans):
+        if joined and bottom <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(top, joined[-1][1]))
+        else:
+            joined.append((bottom, top))
+    return joined
+
+
+def boundary(layout):
+    return region(layout, tech.PRBOUNDARY).bbox()
+
+
+def off_grid(layout):
+    """Points of shapes and labels that are off the manufacturing grid."""
+    step, bad = nm(tech.GRID), []
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            points = [shape.text_pos] if shape.is_text() else list(shape.polygon.each_point_hull())
+            bad += [(str(layout.get_info(index)), p.x, p.y) for p in points if p.x % step or p.y % step]
+    return bad
+
+
+def compiled(write_stick, text):
+    return compiler.layout(sticks.read(write_stick(text)))
+
+
+# THE INVERTER
+def test_inverter_compiles(built):
+    inverter = built["alder_inv_test"]
+    assert inverter.gds.is_file()
+    assert inverter.top is not None
+    assert not inverter.gds.with_name(inverter.gds.name + ".part").exists()
+
+
+def test_inverter_gates_have_stated_l_and_w(built):
+    inverter = built["alder_inv_test"]
+    found = gates(inverter.layout)
+    for kind, w in (("p", 1.00), ("n", 0.50)):
+        assert [(b.width(), b.height()) for b in found[kind]] == [(nm(0.15), nm(w))]
+        stated = inverter.stick.rows[kind].segments[0][1]
+        assert (stated.l, stated.w) == (0.15, w)
+    assert found["p"][0].left == found["n"][0].left
+
+
+@pytest.mark.parametrize("name", ["alder_inv_test", "alder_tap_1", "alder_endcap_1"])
+def test_rails_are_metal1_of_rail_width_across_the_cell(built, name):
+    layout = built[name].layout
+    width = boundary(layout).width()
+    half = nm(tp.RAIL_WIDTH / 2)
+    rows = full_width_rows(region(layout, tech.METAL1), width)
+    assert rows == [(-half, half), (nm(tp.HEIGHT) - half, nm(tp.HEIGHT) + half)]
+    assert rows[0][1] - rows[0][0] == nm(tp.RAIL_WIDTH)
+    found = labels(layout, tech.METAL1_TEXT)
+    assert ("VDD", width // 2, nm(tp.HEIGHT)) in found
+    assert ("VSS", width // 2, 0) in found
+
+
+@pytest.mark.parametrize("name", ["alder_inv_test", "alder_tap_1", "alder_endcap_1"])
+def test_cell_is_whole_sites(built, name):
+    b = boundary(built[name].layout)
+    assert (b.left, b.bottom) == (0, 0)
+    assert b.height() == nm(tp.HEIGHT)
+    assert b.width() > 0
+    assert b.width() % nm(tp.SITE_WIDTH) == 0
+
+
+def test_inverter_width_is_three_sites(built):
+    assert boundary(built["alder_inv_test"].layout).width() == 3 * nm(tp.SITE_WIDTH)
+
+
+def test_inverter_pin_labels(built):
+    layout = built["alder_inv_test"].layout
+    for text_layer, pin_layer, nets in ((tech.METAL1_TEXT, tech.METAL1_PIN, {"VDD", "VSS"}),
+                                        (tech.METAL2_TEXT, tech.METAL2_PIN, {"A", "Y"}),
+                                        (tech.METAL3_TEXT, tech.METAL3_PIN, {"VPW", "VNW"})):
+        found = labels(layout, text_layer)
+        assert {text for text, _, _ in found} == nets
+        pins = region(layout, pin_layer)
+        for text, x, y in found:
+            assert pins.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1, text
+
+
+@pytest.mark.parametrize("name", ["alder_inv_test", "alder_tap_1", "alder_endcap_1"])
+def test_shapes_on_grid(built, name):
+    assert off_grid(built[name].layout) == []
+
+
+# FAILURES WRITE NOTHING
+@pytest.mark.parametrize("text, line, words", [
+    pytest.param(inverter_with("prow VDD A(1.00/0.15) Y", "prow VDD A(1.00/0.15 Y"), 4, "neither a net nor a gate",
+                 id="garbled"),
+    pytest.param(inverter_with("nrow VSS A(0.50/0.15) Y", "nrow VSS A(0.20/0.15) Y"), 5, "W 0.2 is below",
+                 id="w-too-small"),
+    pytest.param(inverter_with("gc A g0,8", "gc A g1,8"), 6, "there is no gate 1", id="no-such-gate"),
+    pytest.param(inverter_with("m1 A d0,8 g0,8", "m1 A d0,8 g3,8"), 7, "there is no gate 3", id="wire-to-no-gate"),
+])
+def test_failed_compile_writes_nothing(write_stick, tmp_path, text, line, words):
+    source = write_stick(text)
+    target = tmp_path / "gds" / "alder_inv_test.gds"
+    with pytest.raises(sticks.StickError) as caught:
+        compiler.compile_file(source, target)
+    assert caught.value.line == line
+    assert str(caught.value).startswith(f"{source}:{line}: ")
+    assert words in str(caught.value)
+    assert not target.exists()
+    assert not target.with_name(target.name + ".part").exists()
+    assert list(tmp_path.rglob("*.part")) == []
+
+
+def test_main_reports_failure_without_output(write_stick, tmp_path, capsys):
+    source = write_stick(inverter_with("nrow VSS A(0.50/0.15) Y", "nrow VSS A(0.20/0.15) Y"))
+    target = tmp_path / "out.gds"
+    assert compiler.main(["alder.compile", str(source), str(target)]) == 1
+    assert f"{source}:5:" in capsys.readouterr().err
+    assert not target.exists()
+
+
+# LIMITS OF W AND L
+@pytest.mark.parametrize("p, n, line", [
+    pytest.param(0.295, 0.50, 3, id="p-below-contact"),
+    pytest.param(1.00, 0.295, 4, id="n-below-contact"),
+    pytest.param(2.745, 0.50, 3, id="p-above-row"),
+    pytest.param(1.00, 1.735, 4, id="n-above-row"),
+])
+def test_w_past_limit_fails(write_stick, p, n, line):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, GATE_STICK.format(p=p, n=n))
+    assert caught.value.line == line
+    assert "W " in str(caught.value)
+
+
+@pytest.mark.parametrize("p, n", [
+    pytest.param(0.30, 0.30, id="contact-width"),
+    pytest.param(round(tp.PMOS_TOP - tp.PMOS_BOTTOM, 3), round(tp.NMOS_TOP - tp.NMOS_BOTTOM, 3), id="row-height"),
+])
+def test_w_at_limit_passes(write_stick, p, n):
+    found = gates(compiled(write_stick, GATE_STICK.format(p=p, n=n)))
+    assert [b.height() for b in found["p"]] == [nm(p)]
+    assert [b.height() for b in found["n"]] == [nm(n)]
+    assert [b.width() for b in found["p"] + found["n"]] == [nm(tech.L_MIN)] * 2
+
+
+def test_l_below_gat_a_fails(write_stick):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, GATE_STICK.format(p="1.00/0.125", n="0.50/0.125"))
+    assert caught.value.line == 4
+    assert "below" in str(caught.value)
+
+
+def test_l_at_gat_a_passes(write_stick):
+    found = gates(compiled(write_stick, GATE_STICK.format(p="1.00/0.13", n="0.50/0.13")))
+    assert [b.width() for b in found["p"] + found["n"]] == [nm(0.13)] * 2
+
+
+def test_two_lengths_on_one_gate_fail(write_stick):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, GATE_STICK.format(p="1.00/0.15", n="0.50/0.13"))
+    assert caught.value.line == 4
+    assert "two lengths" in str(caught.value)
+
+
+def test_l_zero_fails(write_stick):
+    with pytest.raises(compiler.CompileError):
+        compiled(write_stick, GATE_STICK.format(p="1.00/0", n="0.50/0"))
+
+
+@pytest.mark.parametrize("p, n", [pytest.param("1.00/0.153", "0.50/0.153", id="l"),
+                                  pytest.param("1.003", "0.50", id="w")])
+def test_w_or_l_off_grid_fails_or_snaps(write_stick, p, n):
+    try:
+        layout = compiled(write_stick, GATE_STICK.format(p=p, n=n))
+    except compiler.CompileError:
+        return
+    assert off_grid(layout) == []
+
+
+# ROUTES
+def test_route_past_the_last_metal2_track_fails(write_stick):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, inverter_with("m2 A t1,5 t1,11 pin", "m2 A t3,5 t3,11 pin"))
+    assert caught.value.line == 9
+    assert "not inside the cell" in str(caught.value)
+
+
+def test_route_above_the_top_track_fails(write_stick):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, inverter_with("m2 A t1,5 t1,11 pin", "m2 A t1,5 t1,17 pin"))
+    assert caught.value.line == 9
+
+
+def test_gate_contact_outside_the_rows_gap_fails(write_stick):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, inverter_with("gc A g0,8", "gc A g0,9"))
+    assert caught.value.line == 6
+    assert "between the rows" in str(caught.value)
+
+
+# TAP AND END CAP
+def test_tap_and_end_cap_compile(built):
+    for name in ("alder_tap_1", "alder_endcap_1"):
+        assert built[name].gds.is_file()
+        assert built[name].top is not None
+
+
+def test_tap_ties(built):
+    layout = built["alder_tap_1"].layout
+    width = boundary(layout).width() / 1000
+    activ, psd, nwell = (region(layout, layer) for layer in (tech.ACTIV, tech.PSD, tech.NWELL))
+    nmos_half = activ & band(0, 0, width, tp.NWELL_Y)
+    pmos_half = activ & band(0, tp.NWELL_Y, width, tp.HEIGHT)
+    assert not (nmos_half & psd).is_empty()
+    assert (nmos_half - psd).is_empty()
+    assert (nmos_half & nwell).is_empty()
+    assert not (pmos_half - psd).is_empty()
+    assert (pmos_half & psd).is_empty()
+    assert (pmos_half - nwell).is_empty()
+    assert (activ - nmos_half - pmos_half).is_empty()
+
+
+def test_end_cap_substrate_tie_and_buried_layer(built):
+    layout = built["alder_endcap_1"].layout
+    width = boundary(layout).width()
+    activ, nbl = region(layout, tech.ACTIV), region(layout, tech.NBULAY)
+    subtie = activ - nbl
+    assert not subtie.is_empty()
+    assert subtie.interacting(nbl).is_empty()
+    assert subtie.separation_check(nbl, nm(RULES["NBL.f"])).is_empty()
+    assert width - nbl.bbox().left >= nm(RULES["nmosi.b"] - tp.ACTIV_EDGE)
+    assert nbl.bbox().right == width
+
+
+def test_devices_left_of_end_cap_fail_or_sit_in_nwell(write_stick):
+    text = "cell e\nports A VDD VSS\nprow VDD A(1.00) VDD\nnrow VSS A(0.50) VSS\nsubtie VSS\nring\n"
+    try:
+        layout = compiled(write_stick, text)
+    except sticks.StickError:
+        return
+    width = boundary(layout).width() / 1000
+    pmos = region(layout, tech.ACTIV) & band(0, tp.NWELL_Y, width, tp.HEIGHT)
+    assert (pmos - region(layout, tech.NWELL)).is_empty()

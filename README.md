@@ -1,0 +1,75 @@
+# alder-slice
+
+alder-slice is a cell library and a divider macro for IHP SG13G2. Its first product is a
+four-channel divide-by-12 macro built from pitch-matched slices on our own site, AlderSite
+(0.48 um by 6.72 um). Each channel is the wired-logic E-TSPC divide-by-3 counter of Low Power
+Counter Design Using Wired Logic Circuit Technique (Section 2), followed by two divide-by-2
+stages. The NMOS devices sit in an isolated p-well, so each channel can take body bias.
+
+Leaf cells are written as stick diagrams (`cells/*.stick`, described in `doc/stick.rst`) and
+compiled to GDS with klayout.db. Schematics are Hdl21 modules (`netlist/`) written out as SPICE
+with ihp-hdl21. The slice template is in `alder/template.py` and `doc/template.rst`, and the
+cells and their supply rules are in `doc/cells.rst`.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view (GDS, LEF, SPICE) and runs `signoff run signoff/alder.toml` |
+| `make test` | builds the views, runs the unit tests, then the same sign-off |
+
+`make commit-views` copies the built SPICE and LEF into `spice/` and `lef/` after a change to a
+stick diagram, a schematic or a generator. The committed views are generated files. The sign-off
+compares them with the ones just built, so they can't drift from their generators.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command. It runs DRC and LVS with the kit's decks,
+  extraction, the abutment and LEF checks, the locked specification and the rest. Only a run whose
+  last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+  listed in `signoff/pending`.
+- Python 3.11 (`python3.11`). `make` creates two venvs in `build/`: `build/venv` with klayout and
+  pytest (`requirements.txt`), and `build/venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0
+  (`netlist/requirements.txt`).
+- KLayout, Magic, Netgen and ngspice, which the sign-off runs, and the IHP SG13G2 kit under
+  `PDK_ROOT`.
+
+## Supplies
+
+| port | use | level |
+|---|---|---|
+| VDD | PMOS sources, Metal1 rail at the top edge | 1.2 V |
+| VSS | NMOS sources, Metal1 rail at the bottom edge, substrate ties | 0 V |
+| VPW | isolated p-well, body of every NMOS, Metal3 strip | 0 V, from -0.6 V to +0.3 V |
+| VNW | n-well, ring and nBuLay, body of every PMOS, Metal3 strip | VDD |
+
+VNW must stay at or above VDD, VPW and VSS at all times, including power-up and power-down.
+Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
+
+## Repository
+
+| folder | content |
+|---|---|
+| `alder/` | template, rule values, stick reader and compiler, LEF writer |
+| `netlist/` | Hdl21 cell modules and `write_spice.py`, which writes `spice/` |
+| `cells/` | one stick diagram per leaf cell |
+| `spice/`, `lef/`, `verilog/` | committed views |
+| `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `pending` |
+| `tests/` | pytest; `tests/cases` for our own inputs, `tests/fixtures` for files from elsewhere |
+| `doc/` | template, stick format, cells and the design review table |
+
+## Status
+
+The tap `alder_tap_1` and the end cap `alder_endcap_1` pass the sign-off's drc, lvs, pex, lef and
+abutment checks. Its original check has nothing to judge, since neither cell holds a device.
+Everything else the plan asks for is listed in `signoff/pending` with its reason, and CI prints
+that list.
+
+## CI times
+
+`.ci/run` prints the wall and CPU time of each step. The budget of the whole run is 100
+core-minutes.
+
+CI_TIMES_PLACEHOLDER

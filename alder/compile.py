@@ -18,6 +18,7 @@ TIE_ACTIV = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 TIE_LENGTH = 2 * CONTACT + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]
 TIE_PSD = 0.09              # pSD around a p-well tie, so the island meets pSD.a and pSD.k
 TIE_COLUMN = 2 * tp.SITE_WIDTH
+TIE_PSD_BAND = RULES["pSD.a"]   # pSD along the VDD edge of a tie column
 SUBTIE_SPAN = (0.30, 6.20)  # substrate tie Activ, clear of both rails' Metal1
 RING_COLUMN = round(RULES["nmosi.b"] - tp.ACTIV_EDGE, 3)
 WIRE = 0.20                 # Metal1 to Metal3 wires
@@ -81,7 +82,7 @@ def place(cell):
             x += TIE_COLUMN
         else:
             devices = lay_devices(cell, x)
-            x = devices["end"] + tp.ACTIV_EDGE
+            x = devices["end"] + tp.DEVICE_EDGE
     sites = max(math.ceil(round(x / tp.SITE_WIDTH, 6)), cell.stick.sites)
     if cell.stick.sites and sites > cell.stick.sites:
         cell.fail(0, f"the contents need {sites} sites, more than the {cell.stick.sites} stated")
@@ -94,7 +95,7 @@ def lay_devices(cell, x0):
     p, n = rows["p"], rows["n"]
     if [len(s) for s in p.segments] != [len(s) for s in n.segments]:
         cell.fail(n.line, "the prow and nrow must have the same gates and breaks, column by column")
-    gates, diffusions, spans, x = [], [], [], x0 + tp.ACTIV_EDGE
+    gates, diffusions, spans, x = [], [], [], x0 + tp.DEVICE_EDGE
     for p_segment, n_segment in zip(p.segments, n.segments):
         left = x
         diffusions.append(x + RULES["Cnt.c"] + CONTACT / 2)
@@ -175,7 +176,7 @@ def pin(cell, layer, net, shape):
     cell.pins.append((layer, net, shape))
 
 
-def contacts_along(cell, x, low, high, line):
+def contacts_along(cell, low, high, line):
     """Centres of a column of contacts in Activ from low to high."""
     span = high - low - 2 * RULES["Cnt.c"]
     if span < CONTACT - 1e-9:
@@ -205,7 +206,7 @@ def draw_subtie(cell, column, start):
     cell.add(tech.ACTIV, box(left, low, left + TIE_ACTIV, high))
     grow = RULES["pSD.c1"]
     cell.add(tech.PSD, box(left - grow, low - grow, left + TIE_ACTIV + grow, high + grow))
-    ys = contacts_along(cell, x, low, high, column.line)
+    ys = contacts_along(cell, low, high, column.line)
     draw_contacts(cell, x, ys)
     pin(cell, "m1", "VSS", box(x - WIRE / 2, 0, x + WIRE / 2, ys[-1] + CONTACT / 2 + RULES["M1.c1"]))
 
@@ -213,6 +214,10 @@ def draw_subtie(cell, column, start):
 def draw_tie(cell, column, start):
     well, nwell = column.nets
     x = start + TIE_COLUMN / 2
+
+    # A device cell diagonally across the VDD edge would otherwise meet the column's
+    # neighbour at one corner of pSD (pSD.a, pSD.b), so pSD runs along that edge.
+    cell.add(tech.PSD, box(start, tp.HEIGHT - TIE_PSD_BAND, start + TIE_COLUMN, tp.HEIGHT))
     for net, wanted, y in ((well, "VPW", tp.VPW_STRIP_Y), (nwell, "VNW", tp.VNW_STRIP_Y)):
         if net == "-":
             continue
@@ -252,7 +257,7 @@ def draw_devices(cell, devices):
                 low, high = row_span(kind, min(near))
                 if kind == "p":
                     high = min(high, tp.HEIGHT - tp.RAIL_WIDTH / 2 - RULES["M1.e"] - RULES["M1.c1"] + RULES["Cnt.c"])
-                ys = contacts_along(cell, diffusions[index + j], low, high, rows[kind].line)
+                ys = contacts_along(cell, low, high, rows[kind].line)
                 rail = sticks.RAILS[kind]
                 to = (tp.HEIGHT if kind == "p" else 0.0) if net == rail else None
                 draw_contacts(cell, diffusions[index + j], ys, to)
@@ -369,8 +374,11 @@ def compile_file(source, target):
     partial = target.with_name(target.name + ".part")
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
-    result.write(str(partial), options)
-    os.replace(partial, target)
+    try:
+        result.write(str(partial), options)
+        os.replace(partial, target)
+    finally:
+        partial.unlink(missing_ok=True)
     return result
 
 

@@ -28,6 +28,7 @@ PMOS_BOTTOM = round(NWELL_Y + RULES["NW.c"], 3)
 PMOS_TOP = round(HEIGHT - RULES["NW.c"], 3)
 GATE_CONTACT_Y = 8 * TRACK                      # gate contacts between the rows
 ACTIV_EDGE = 0.12                               # least space from Activ to a cell side
+DEVICE_EDGE = RULES["pSD.c"]                    # the same for transistors, since a tap beside them has no pSD
 
 # ROWS OF CELLS
 TAP_PITCH_MAX = 28.0        # distance between taps in a row

@@ -111,6 +111,10 @@ Device rows
    * - Activ to a cell side
      - 0.12 um
      - Half of Act.b, rounded up, so two abutted cells keep Act.b between their Activ.
+   * - transistor Activ to a cell side
+     - 0.18 um
+     - pSD.c. A tap or end cap beside the cell has no pSD in its PMOS half, so the cell's own pSD
+       must enclose its P+ Activ at the side.
 
 Tap and end cap
 ---------------
@@ -118,7 +122,9 @@ Tap and end cap
 The tap ``alder_tap_1`` is two sites wide (0.96 um). Its P+ tie on VPW sits in the isolated
 p-well under the VPW strip, inside a pSD island that meets pSD.a and pSD.k, and its N+ tie on VNW
 sits in the PMOS NWell under the VNW strip, where pSD is left out. Each tie rises to its strip
-through Metal1, Via1, Metal2 and Via2. The tap keeps the ring strip, the PMOS NWell and nBuLay of
+through Metal1, Via1, Metal2 and Via2. A band of pSD, 0.31 um high (pSD.a), runs along the tap's
+VDD edge. Without it, a cell with P devices in the mirrored row above, placed diagonally to the
+tap's neighbour, would meet that neighbour's pSD at a single corner (pSD.a, pSD.b). The tap keeps the ring strip, the PMOS NWell and nBuLay of
 every slice, so it can stand anywhere in a row without opening the ring.
 
 The end cap ``alder_endcap_1`` is five sites wide (2.40 um). From its outer side it holds:

@@ -278,3 +278,18 @@ def test_devices_left_of_end_cap_fail_or_sit_in_nwell(write_stick):
     width = boundary(layout).width() / 1000
     pmos = region(layout, tech.ACTIV) & band(0, tp.NWELL_Y, width, tp.HEIGHT)
     assert (pmos - region(layout, tech.NWELL)).is_empty()
+
+
+def test_transistor_activ_keeps_psd_c_from_both_sides(built):
+    layout = built["alder_inv_test"].layout
+    width = boundary(layout).width()
+    activ = region(layout, tech.ACTIV).bbox()
+    assert activ.left == nm(RULES["pSD.c"])
+    assert width - activ.right >= nm(RULES["pSD.c"])
+
+
+def test_tap_psd_runs_along_its_vdd_edge(built):
+    layout = built["alder_tap_1"].layout
+    width = boundary(layout).width() / 1000
+    edge = band(0, tp.HEIGHT - RULES["pSD.a"], width, tp.HEIGHT)
+    assert (edge - region(layout, tech.PSD)).is_empty()

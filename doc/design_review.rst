@@ -1,0 +1,138 @@
+Design review findings
+======================
+
+These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13) and of a second reading of the plan (R2-1 to R2-5), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
+
+We are at step 1 of the build order in the architecture plan (section Build order). It brings the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 24 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - DR-1
+     - serious
+     - The benches printed figures under names that the locked specification did not read, and the goals divided bench figures, which goals cannot see. Every run would have ended in SIGNOFF FAIL. The kit's divider also cannot divide at 2 GHz at ss.
+     - The specification was rewritten. Benches print exactly the locked names, energy is taken at 1 GHz, goals divide specification rows, and two binding ref3 rows bound the reference measurement around a schematic-level simulation (2.75 to 3.0 GHz, 88 fJ). The architecture plan, section Benches and studies.
+     - ``signoff run --only spec,goals`` in each step that adds a bench (seq3 in step 3, seq12 in step 7, ref3 and standby in step 9). The build order gives fmax3 no step of its own.
+     - Open. The locked specification names seq3, seq12, fmax3, ref3 and standby, and none exists yet. Their rows stand in signoff/pending.
+   * - DR-2
+     - serious
+     - On a 2-core machine the full CI run goes past 100 minutes against a limit of 60. The plan's 8-core total of 48 minutes hid this.
+     - The budget is held in core-minutes (100 in all), ngspice points are batched in one process per cell and corner, dynamic cells set step_ns, and CI prints each step's wall and CPU time. The architecture plan, section Budget.
+     - .ci/run prints the wall and CPU time of each step. A run of .ci/run under ``taskset -c 0,1`` is recorded in the README's table of CI times, and is repeated in each step that adds cost.
+     - Closed for step 1. Timed again in each later step that adds cost.
+   * - DR-3
+     - serious
+     - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
+     - Specification rows at 100 MHz with forward bias at every corner, a standby bench with the clock parked under reverse bias, step_ns on dynamic cells, and a static-fed variant (alder_div3s_1) if the paper's topology loses Q1b. The architecture plan, section The wired divide-by-3.
+     - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 9 (the standby bench).
+     - Open until steps 3 and 9.
+   * - DR-4
+     - major
+     - With a guard band of 2.2 um, a kit cell abutting the macro puts its NWell 1.96 um (side) or 1.81 um (top) from our nBuLay, against NBL.d of 2.2 um. Two mirrored kit rows generate nBuLay 2.96 um from ours, against NBL.c of 3.2 um. The default macro halo of 40 um hides both.
+     - A guard band of 3.36 um around the rows, holding the P+ substrate tie ring on VSS. The architecture plan, section Macro.
+     - DRC of the front-end block, with kit rows placed as close to the macro as the flow allows. Step 8, the front-end block.
+     - Open until step 8.
+   * - DR-5
+     - major
+     - Pins on a 3.36 um grid from the origin fall off the routing grid when the macro is flipped (MY, MX or R180) and its size is only a multiple of 0.48 um. A macro 22.08 um wide puts them 0.24 um off the 0.42 um tracks.
+     - The macro's width and height are multiples of 3.36 um. The architecture plan, section Macro.
+     - The pin-access check on the placed DEF in all four orientations. Step 8, the pin-access check.
+     - Open until step 8.
+   * - DR-6
+     - major
+     - A planted pin moved by 0.1 um leaves a track exactly on the edge of the 0.20 um pin, so whether the fault is caught depends on float rounding and on the pin's width.
+     - The check works in integer nanometres on the pin shrunk on each side by half a Via2 plus its enclosure, and the fault moves the pin by 0.21 um. The architecture plan, sections Blocks and Faults.
+     - Unit cases with a pin on track, 5 nm off, 0.21 um off and a garbled LEF, and the Metal2 pin [[fault]]. Step 8, the pin-access check and its fault.
+     - Open until step 8.
+   * - DR-7
+     - major
+     - The slices have Metal2 pins on a 0.48 um pitch, while the platform's make_tracks puts Metal2 on 0.42 um. Six pins in seven are then off track, and each blocks two tracks.
+     - Our own make_tracks with Metal2 at 0.48 um, aligned to the row origin, in the slices block. alder/template.py already holds the 0.48 um Metal2 pin pitch, equal to the site width. The architecture plan, sections Slice template and Blocks.
+     - Step 5, the slices block: our make_tracks through signoff's routed check. Step 8 adds the pin-access check on every instance pin of the slices block.
+     - Open until step 5.
+   * - DR-8
+     - major
+     - OpenROAD's tapcell staggers taps as if neighbouring rows shared a well. With taps 28 um apart, an NMOS beside an end cap in an odd row lies about 27 um from a VPW tie of its own well (LU.b allows 20 um), and the kit's deck accepts the VSS tie across the ring instead.
+     - Our own tapcell script, with a tap beside each end cap and taps at most 28 um apart in every row, and alder/welltie.py on the macro and the slices block. alder/template.py already holds the 28 um tap pitch and the 20 um well-tie distance. The architecture plan, section Tap and end cells.
+     - Step 5, the slices block: our tapcell script and alder/welltie.py, with unit cases at 19.5 um and 20.5 um and an input that lacks a layer, and a run on the slices block. The run on the macro follows in step 7.
+     - Open until step 5.
+   * - DR-9
+     - major
+     - The kit's pdn.tcl connects only VDD and VSS, with Metal1 followpins and top-metal stripes. The macro's rails and its VNW and VPW pins reach nothing, and signoff's macros and grid checks fail.
+     - The macro exposes VDD, VSS and VNW as Metal4 stripes and VPW0 to VPW3 on Metal3. The front-end block has its own power grid, with the bias nets as block ports. The architecture plan, sections Macro and Blocks.
+     - The layout group of the front-end block's sign-off. Step 8, the front-end block.
+     - Open until step 8.
+   * - DR-10
+     - major
+     - signoff also times a block at fast_1p32V_m40C, and the macro had only tt and ss views. A derated tt view would read min-delay paths about 34% slow (the kit's dfrbp_1 runs at 0.67 times its tt delay at ff).
+     - ff (1.32 V, -40 C) is a locked corner of the library from the start, and it stands in signoff/alder.limits.toml now. The architecture plan, section Corners and characterisation.
+     - The liberty and arcs checks at ff, for the cells in step 4 and for the macro in step 7, and a check by hand that the macro's ratio of clock-to-output delay at ff to tt is near 0.67.
+     - Open until steps 4 and 7.
+   * - DR-11
+     - major
+     - The tiler was to write the macro's Liberty from its GDS and LEF alone. Its clock-to-output arcs would have come from no simulation.
+     - The macro is characterised from its extracted netlist at every corner, like any cell. The architecture plan, section Macro.
+     - The liberty and arcs checks on alder_div12x4. Step 7, the macro.
+     - Open until step 7.
+   * - DR-12
+     - none
+     - A slice without well ties was expected to fail LVS with floating bodies.
+     - None, because a trial refuted the case. A tapless inverter between a tap and an end cap passed drc, lvs and abutment, and ``signoff extract`` gave its bodies on VPW and VNW.
+     - The tap and the end cap pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. The check that each NMOS body lands on VPW and each PMOS body on VNW comes with alder_dff_1 in step 2, where a test reads build/extracted/alder_dff_1.spice from ``signoff extract``. In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, which signoff/pending lists.
+     - Open until step 2.
+   * - DR-13
+     - note
+     - The body effect of sg13_lv_nmos is modest (-41 mV at +0.3 V and +61 mV at -0.6 V, at tt and 25 C), which bounds what the bias can gain. No fault.
+     - The plan states the figures, and the study reports the measured gains against them. The architecture plan, section Devices and supplies.
+     - The bias study. Step 9, the study against the kit's divider.
+     - Open until step 9.
+
+Second review of the plan
+-------------------------
+
+A later reading of the plan and the specification found five more cases. Nothing was simulated for them. Each is checked when its part is built, and each row that is not yet built is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 16 14
+
+   * - ID
+     - Case
+     - What must hold
+     - Covered by
+     - Status
+   * - R2-1
+     - At 100 MHz input the second divide-by-2 of a channel runs at one sixth of the input rate, so it must hold its dynamic nodes for about 30 ns. That is six times longer than any specification row tests.
+     - alder_div2_1 keeps its state through such phases, with keepers or static storage. seq12 also runs at 100 MHz with VPW at +0.3 V at every corner.
+     - Step 3 (alder_div2_1) and step 7 (seq12).
+     - Open, not built yet. Listed in signoff/pending.
+   * - R2-2
+     - No parked clock level removes the ratioed current of the wired divide-by-3 in every state. Whichever level the clock is parked at, some state of the counter leaves a ratioed stage conducting.
+     - The standby bench measures the settled current after stopping in each of the three states. The cell needs a standby input that switches off the supply path of the dynamic stages and clamps the inputs of the output buffers, or the standby row stays open.
+     - Step 9, the standby bench.
+     - Open, not built yet. Listed in signoff/pending.
+   * - R2-3
+     - The ratioed stages are sized only at tt, ss and ff, where NMOS and PMOS move together. A ratioed stage is most at risk when they move apart.
+     - seq3 and seq12 also run with the kit's skewed models (sf and fs) at the extremes of supply, temperature and VPW, as bench conditions.
+     - Step 3 (seq3) and step 7 (seq12).
+     - Open, not built yet. Listed in signoff/pending.
+   * - R2-4
+     - The lowest input frequency is never tested on fast silicon when hot, where leakage drains the dynamic nodes fastest. The ff corner runs at -40 C.
+     - seq3 and seq12 also run at ff, 125 C, 1.32 V, VPW at +0.3 V and 100 MHz, and the dynamic nodes are sized for this point.
+     - Step 3 (seq3) and step 7 (seq12).
+     - Open, not built yet. Listed in signoff/pending.
+   * - R2-5
+     - The plan's only limit on VNW was that it stay at or above VPW and VSS. That allows VNW below VDD at power-up, which forward-biases the source junction of every PMOS.
+     - VNW must stay at or above VDD, VPW and VSS at all times, power-up and power-down included.
+     - The README's supply table and doc/cells.rst state the limit. Nothing is simulated.
+     - Fixed in the documents.

@@ -72,4 +72,15 @@ that list.
 `.ci/run` prints the wall and CPU time of each step. The budget of the whole run is 100
 core-minutes.
 
-CI_TIMES_PLACEHOLDER
+The figures below come from one run of `.ci/run` on a fresh clone of main under
+`taskset -c 0,1`, with an empty HOME, on 2026-12-20. CPU time is user plus system time of the
+step and its children.
+
+| step | wall | CPU | core-minutes | budget (core-minutes) |
+|---|---|---|---|---|
+| set-up (`make venvs`) | 58 s | 57 s | 0.95 | 3 |
+| views (`make views`) | 5.5 s | 5.8 s | 0.10 | 2 |
+| test (`make test`: unit tests and sign-off) | 35 s | 60 s | 1.0 | 32 (unit tests 2, sign-off 30) |
+| whole run | 99 s | 122 s | 2.0 | 100 |
+
+In that run the sign-off's drc took 25 s and its abutment check 32 s, running side by side.

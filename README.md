@@ -78,9 +78,9 @@ step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 58 s | 57 s | 0.95 | 3 |
-| views (`make views`) | 5.5 s | 5.8 s | 0.10 | 2 |
-| test (`make test`: unit tests and sign-off) | 35 s | 60 s | 1.0 | 32 (unit tests 2, sign-off 30) |
-| whole run | 99 s | 122 s | 2.0 | 100 |
+| set-up (`make venvs`) | 44 s | 43 s | 0.72 | 3 |
+| views (`make views`) | 5.7 s | 6.0 s | 0.10 | 2 |
+| test (`make test`: unit tests and sign-off) | 30 s | 53 s | 0.88 | 32 (unit tests 2, sign-off 30) |
+| whole run | 80 s | 102 s | 1.7 | 100 |
 
-In that run the sign-off's drc took 25 s and its abutment check 32 s, running side by side.
+In that run the sign-off's drc took 24 s and its abutment check 27 s, running side by side.

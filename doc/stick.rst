@@ -247,7 +247,7 @@ alder_endcap_1 closes the isolation ring at a row end and holds the substrate ti
 
 The substrate tie column takes 0.12 + 0.30 + 0.50 = 0.92 um and the ring column 1.12 um. The contents need 2.04 um, which rounds up to five sites (2.40 um). A cell with a ring carries no Metal3 strips and needs no VPW or VNW port.
 
-The positions below were read off the compiled layout. We ran ``python3 -m alder.compile cells/alder_endcap_1.stick /tmp/endcap.gds`` in the repository root and listed the shapes of the top cell by layer with klayout.db (``Layout.read``, then ``Cell.shapes`` for each layer index).
+The positions below were read off the compiled layout. We ran ``make views`` in the repository root and listed the shapes of the top cell of build/gds/alder_endcap_1.gds by layer with klayout.db (``Layout.read``, then ``Cell.shapes`` for each layer index).
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ tests/cases/inv.stick holds one inverter with its input and output on Metal2 (it
    via1 Y t2,10
    m2 Y t2,6 t2,10 pin
 
-Each row is one piece of diffusion with gate A and two contact columns, d0 on the rail and d1 on Y. The layout was compiled with ``python3 -m alder.compile tests/cases/inv.stick /tmp/inv.gds`` and read the same way as the end cap. It gives:
+Each row is one piece of diffusion with gate A and two contact columns, d0 on the rail and d1 on Y. The layout was compiled with ``python3 -m alder.compile tests/cases/inv.stick build/gds/alder_inv_test.gds`` and read the same way as the end cap. It gives:
 
 - Activ from x = 0.18 to 1.01 um, d0 at 0.33 um, the gate from 0.52 to 0.67 um and d1 at 0.86 um. The contents need 1.19 um, and the cell is three sites (1.44 um) wide.
 - one contact per column in the NMOS row (W = 0.50 um) and three in the PMOS row (W = 1.00 um)

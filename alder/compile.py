@@ -20,6 +20,7 @@ TIE_PSD = 0.09              # pSD around a p-well tie, so the island meets pSD.a
 TIE_COLUMN = 2 * tp.SITE_WIDTH
 TIE_PSD_BAND = RULES["pSD.a"]   # pSD along the VDD edge of a tie column
 SUBTIE_SPAN = (0.30, 6.20)  # substrate tie Activ, clear of both rails' Metal1
+PMOS_CONTACT_TOP = round(tp.HEIGHT - tp.RAIL_WIDTH / 2 - RULES["M1.e"] - RULES["M1.c1"] + RULES["Cnt.c"], 3)  # Activ limit for contacts, so their Metal1 keeps M1.e from VDD
 RING_COLUMN = round(RULES["nmosi.b"] - tp.ACTIV_EDGE, 3)
 WIRE = 0.20                 # Metal1 to Metal3 wires
 VIA1_PAD = {"m1": (RULES["V1.a"] + 2 * RULES["V1.c"], RULES["V1.a"] + 2 * RULES["V1.c1"]),
@@ -256,7 +257,7 @@ def draw_devices(cell, devices):
                 near = [widths[k] for k in (j - 1, j) if 0 <= k < count]
                 low, high = row_span(kind, min(near))
                 if kind == "p":
-                    high = min(high, tp.HEIGHT - tp.RAIL_WIDTH / 2 - RULES["M1.e"] - RULES["M1.c1"] + RULES["Cnt.c"])
+                    high = min(high, PMOS_CONTACT_TOP)
                 ys = contacts_along(cell, low, high, rows[kind].line)
                 rail = sticks.RAILS[kind]
                 to = (tp.HEIGHT if kind == "p" else 0.0) if net == rail else None

@@ -206,12 +206,9 @@ def test_l_zero_fails(write_stick):
 
 @pytest.mark.parametrize("p, n", [pytest.param("1.00/0.153", "0.50/0.153", id="l"),
                                   pytest.param("1.003", "0.50", id="w")])
-def test_w_or_l_off_grid_fails_or_snaps(write_stick, p, n):
-    try:
-        layout = compiled(write_stick, GATE_STICK.format(p=p, n=n))
-    except compiler.CompileError:
-        return
-    assert off_grid(layout) == []
+def test_w_or_l_off_grid_fails(write_stick, p, n):
+    with pytest.raises(compiler.CompileError, match="off the 0.005 um grid"):
+        compiled(write_stick, GATE_STICK.format(p=p, n=n))
 
 
 # ROUTES
@@ -269,15 +266,11 @@ def test_end_cap_substrate_tie_and_buried_layer(built):
     assert nbl.bbox().right == width
 
 
-def test_devices_left_of_end_cap_fail_or_sit_in_nwell(write_stick):
+def test_devices_left_of_end_cap_fail(write_stick):
     text = "cell e\nports A VDD VSS\nprow VDD A(1.00) VDD\nnrow VSS A(0.50) VSS\nsubtie VSS\nring\n"
-    try:
-        layout = compiled(write_stick, text)
-    except sticks.StickError:
-        return
-    width = boundary(layout).width() / 1000
-    pmos = region(layout, tech.ACTIV) & band(0, tp.NWELL_Y, width, tp.HEIGHT)
-    assert (pmos - region(layout, tech.NWELL)).is_empty()
+    with pytest.raises(sticks.StickError, match="outside the ring") as caught:
+        compiled(write_stick, text)
+    assert caught.value.line == 3
 
 
 def test_transistor_activ_keeps_psd_c_from_both_sides(built):

@@ -19,6 +19,8 @@ TIE_LENGTH = 2 * CONTACT + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]
 TIE_PSD = 0.09              # pSD around a p-well tie, so the island meets pSD.a and pSD.k
 TIE_COLUMN = 2 * tp.SITE_WIDTH
 TIE_PSD_BAND = RULES["pSD.a"]   # pSD along the VDD edge of a tie column
+TIE_VIA1_PITCH = RULES["V1.a"] + RULES["V1.b"]
+TIE_VIA2_PITCH = RULES["V2.a"] + RULES["V2.b"]
 SUBTIE_SPAN = (0.30, 6.20)  # substrate tie Activ, clear of both rails' Metal1
 PMOS_CONTACT_TOP = round(tp.HEIGHT - tp.RAIL_WIDTH / 2 - RULES["M1.e"] - RULES["M1.c1"] + RULES["Cnt.c"], 3)  # Activ limit for contacts, so their Metal1 keeps M1.e from VDD
 RING_COLUMN = round(RULES["nmosi.b"] - tp.ACTIV_EDGE, 3)
@@ -142,6 +144,13 @@ def draw(stick):
     cell.add(tech.NWELL, box(well_left, 0, width, tp.RING_HEIGHT))
     cell.add(tech.NWELL, box(well_left, tp.NWELL_Y, width, height))
 
+    # Magic reads NWell over nBuLay narrower than 2.28 um as a pnp, and signoff extracts each
+    # cell alone, so the PMOS well of a cell with devices reaches past both of its sides.
+    if devices:
+        over = tp.WELL_OVERHANG
+        for layer in (tech.NWELL, tech.NBULAY):
+            cell.add(layer, box(-over, tp.NWELL_Y, width + over, height))
+
     # rails
     half = tp.RAIL_WIDTH / 2
     pin(cell, "m1", "VSS", box(0, -half, width, half))
@@ -227,15 +236,19 @@ def draw_tie(cell, column, start):
         cell.add(tech.ACTIV, centred(x, y, TIE_ACTIV, TIE_LENGTH))
         if wanted == "VPW":
             cell.add(tech.PSD, centred(x, y, TIE_ACTIV + 2 * TIE_PSD, TIE_LENGTH + 2 * TIE_PSD))
+        # two cuts on every step up to the strip, so one lost cut leaves the tie joined:
+        # contacts and Via1 along the column, Via2 along the strip
         pitch = CONTACT_PITCH / 2
         for dy in (-pitch, pitch):
             cell.add(tech.CONT, centred(x, y + dy, CONTACT, CONTACT))
-        m1 = centred(x, y, VIA1_PAD["m1"][0], TIE_LENGTH - 2 * RULES["Cnt.c"] + 2 * RULES["M1.c1"])
-        m2 = centred(x, y, WIRE, RULES["M2.d"] / WIRE + 0.04)
-        pin(cell, "m1", net, m1)
-        pin(cell, "m2", net, m2)
-        cell.add(tech.VIA1, centred(x, y, RULES["V1.a"], RULES["V1.a"]))
-        cell.add(tech.VIA2, centred(x, y, RULES["V2.a"], RULES["V2.a"]))
+        v1, v2 = TIE_VIA1_PITCH / 2, TIE_VIA2_PITCH / 2
+        pin(cell, "m1", net, centred(x, y, VIA1_PAD["m1"][0], TIE_VIA1_PITCH + VIA1_PAD["m1"][1]))
+        pin(cell, "m2", net, centred(x, y, VIA1_PAD["m2"][0], TIE_VIA1_PITCH + VIA1_PAD["m2"][1]))
+        pin(cell, "m2", net, centred(x, y, TIE_VIA2_PITCH + VIA2_PAD["m2"][1], VIA2_PAD["m2"][0]))
+        for dy in (-v1, v1):
+            cell.add(tech.VIA1, centred(x, y + dy, RULES["V1.a"], RULES["V1.a"]))
+        for dx in (-v2, v2):
+            cell.add(tech.VIA2, centred(x + dx, y, RULES["V2.a"], RULES["V2.a"]))
 
 
 def draw_devices(cell, devices):

@@ -47,6 +47,7 @@ RULES = {
     "M1.d": 0.09,       # Metal1 area, um2
     "M1.e": 0.22,       # Metal1 space beside a line wider than 0.3 um
     "V1.a": 0.19,       # Via1 size
+    "V1.b": 0.22,       # Via1 space
     "V1.c": 0.01,       # Metal1 enclosure of Via1
     "V1.c1": 0.05,      # Metal1 end enclosure of Via1
     "M2.a": 0.20,       # Metal2 width
@@ -55,6 +56,7 @@ RULES = {
     "M2.c1": 0.05,      # Metal2 end enclosure of Via1
     "M2.d": 0.144,      # Metal2 area, um2
     "V2.a": 0.19,       # Via2 size
+    "V2.b": 0.22,       # Via2 space
     "V2.c": 0.005,      # Metal2 enclosure of Via2
     "V2.c1": 0.05,      # Metal2 end enclosure of Via2
     "M3.a": 0.20,       # Metal3 width

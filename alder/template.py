@@ -20,6 +20,7 @@ VNW_STRIP_Y = 12 * TRACK    # over the PMOS half
 RING_HEIGHT = RULES["nmosi.d"]      # NWell strip on the bottom edge
 NWELL_Y = HEIGHT / 2                # lower edge of the PMOS NWell
 PSD_Y = NWELL_Y                     # lower edge of pSD over the PMOS half
+WELL_OVERHANG = 0.43                # PMOS NWell and nBuLay past both sides of a cell with devices
 
 # DEVICE ROWS
 NMOS_BOTTOM = RULES["nmosi.b"]                  # lowest Iso-PWell Activ

@@ -47,7 +47,7 @@ Cells built
    * - alder_tap_1
      - 2 sites
      - P+ tie of the isolated p-well on VPW and N+ tie of the n-well on VNW, each up to its
-       Metal3 strip. It keeps the ring closed on both sides and can stand anywhere in a row.
+       Metal3 strip through two contacts, two Via1 and two Via2. It keeps the ring closed on both sides and can stand anywhere in a row.
    * - alder_endcap_1
      - 5 sites
      - Closes the ring at a row end with a vertical NWell strip over nBuLay, and holds a P+

@@ -88,7 +88,7 @@ Findings of the design review
      - none
      - A slice without well ties was expected to fail LVS with floating bodies.
      - None, because a trial refuted the case. A tapless inverter between a tap and an end cap passed drc, lvs and abutment, and ``signoff extract`` gave its bodies on VPW and VNW.
-     - The tap and the end cap pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. The check that each NMOS body lands on VPW and each PMOS body on VNW comes with alder_dff_1 in step 2, where a test reads build/extracted/alder_dff_1.spice from ``signoff extract``. In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, which signoff/pending lists.
+     - The tap and the end cap pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. The check that each NMOS body lands on VPW and each PMOS body on VNW comes with alder_dff_1 in step 2, where a test reads build/extracted/alder_dff_1.spice from ``signoff extract``. In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, because its NWell over nBuLay was too narrow for Magic (see Review after the first cells). With the well overhang the three-site inverter matched in the trial T-1 below, with the same bodies. signoff/pending keeps the narrow-cell row until a library cell of three or four sites passes.
      - Open until step 2.
    * - DR-13
      - note
@@ -136,3 +136,55 @@ A later reading of the plan and the specification found five more cases. Nothing
      - VNW must stay at or above VDD, VPW and VSS at all times, power-up and power-down included.
      - The README's supply table and doc/cells.rst state the limit. Nothing is simulated.
      - Fixed in the documents.
+
+Review after the first cells
+----------------------------
+
+A review of the tap and the end cap, after they landed, found two faults in the design and two harmless survivors of a fault draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 16 14
+
+   * - ID
+     - Case
+     - Fix
+     - Covered by
+     - Status
+   * - RC-1
+     - A cell of three sites extracted its PMOS as a pnpMPA in signoff's lvs. The cause is the width of the cell, not of the transistor. Magic reads the GDS with the kit's own input rules, which treat NWell over nBuLay that holds no 2.28 um square as a small deep n-well, grow each P+ Activ in it by 1.05 um and read that area as the pnp device. signoff extracts each cell alone, so a cell of three or four sites loses its PMOS. The kit's KLayout deck reads the same layout as sg13_lv_pmos.
+     - The PMOS NWell and nBuLay of every cell with devices reach 0.43 um past both sides (alder/template.py, WELL_OVERHANG). doc/template.rst gives the reason.
+     - tests/test_compile.py compiles the test inverter at three, four and five sites and checks that every P+ Activ lies in the part of NWell over nBuLay that holds a 2.28 um square (shrunk and grown by 1.14 um). With the overhang set to zero the same check finds the three-site PMOS outside. Trial T-1 below.
+     - Fixed in the compiler. The row plan:compiler:narrow_device_cell stays in signoff/pending until a library cell of three or four sites passes signoff's lvs.
+   * - RC-2
+     - Each tie of alder_tap_1 reached its Metal3 strip through one Via1 and one Via2. A probe that deleted the single Via1 between the VPW tie and its strip passed every check of the cell, because lvs takes the pieces of VPW as joined at the level above and does not judge a tap's ties. Every tap of a row would then leave the isolated p-well floating. A second probe that swapped the names of the two strips on every label layer was caught only because the committed LEF no longer matched.
+     - Every step of each tie path holds two cuts: two contacts, two Via1 along the tie column and two Via2 along the strip. The tap keeps its two sites.
+     - tests/test_compile.py counts the contacts, Via1 and Via2 between each tie's Activ and its strip. The cut tie and the swapped strips become [[fault]] entries of the slices block, where the routed check compares each transistor's body with its well net.
+     - Fixed in the tap. Both faults stand in signoff/pending under FAULTS until the slices block lands.
+
+Trial T-1, a three-site cell through signoff's lvs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This run is a trial and is not part of CI. A scratch clone of main with the well overhang compiled tests/cases/inv.stick at three sites (1.44 um) to build/gds/alder_inv_test.gds, with its LEF from alder/lef.py. Its schematic was an Hdl21 module written for the trial, with one sg13_lv_pmos (W 1.00 um, L 0.15 um, body VNW) and one sg13_lv_nmos (W 0.50 um, L 0.15 um, body VPW), netlisted by netlist/write_spice.py. alder_inv_test was added to the cells of signoff/alder.toml, and ``signoff run signoff/alder.toml --only drc,lvs,abutment,pex,lef -v`` ran with signoff 1.6c. It reported:
+
+- lvs: alder_inv_test, 2 devices and 6 ports match. The extracted netlist holds X0 as sg13_lv_pmos with its body on VNW and X1 as sg13_lv_nmos with its body on VPW, and no pnpMPA.
+- drc: no violation in alder_inv_test, alder_tap_1 or alder_endcap_1.
+- abutment: no violation on 10 side-by-side junctions in 6 rows of the three cells.
+
+The lef check of the trial failed for alder_tap_1 only, because the scratch clone still held the tap's LEF from before the two-cut ties. The LEF of the new tap passes in ``signoff run signoff/alder.toml`` on the repository.
+
+Survivors of a fault draw
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Eight layout faults were drawn at random on the tap and the end cap, and six were caught. The two that passed every check change nothing in the chip. They are listed so that the next draw can be compared with this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Why it survives
+   * - The Metal1 pin-purpose shape (8/2) of VDD deleted from the tap, its text kept.
+     - A pin purpose goes on no mask, and the rail's drawn Metal1 is unchanged. The LEF writer takes pins from the pin shapes under each label and refuses a label on no pin shape, so a tap built from its stick diagram cannot lose the shape.
+   * - One of the 17 contacts of the end cap's substrate tie deleted.
+     - The substrate tie carries almost no current, and 16 contacts in parallel still tie the substrate to VSS.

@@ -51,7 +51,7 @@ Statements
      - The vertical NWell strip over nBuLay that closes the isolation ring at a row end. It must be the last column, and only a ``subtie`` may stand before it, because anything to its left lies outside the ring. The cell then carries no Metal3 bias strips.
    * - tie
      - ``tie VPW VNW``
-     - A column two sites wide with a P+ tie of the isolated p-well on the VPW strip and an N+ tie of the n-well on the VNW strip. Each tie reaches its strip through a Metal1 pad, a Metal2 piece, Via1 and Via2, and the pads are drawn as pins. Either net may be written ``-`` to leave that tie out. The nets must be VPW and VNW in this order.
+     - A column two sites wide with a P+ tie of the isolated p-well on the VPW strip and an N+ tie of the n-well on the VNW strip. Each tie reaches its strip through two contacts, a Metal1 pad, two Via1 along the column, a Metal2 cross and two Via2 along the strip, and the pads are drawn as pins. Either net may be written ``-`` to leave that tie out. The nets must be VPW and VNW in this order.
    * - m1, m2, m3
      - ``m2 NET POINT POINT ... [pin]``
      - A wire on Metal1, Metal2 or Metal3 through two or more points. With ``pin`` the wire is also the pin of the port NET.
@@ -112,6 +112,7 @@ Every cell gets these shapes without a statement:
 - the PR boundary (189/4) from (0, 0) to the cell's width and height, in whole sites of AlderSite
 - the VSS and VDD rails on Metal1, RAIL_WIDTH wide and centred on the bottom and top edges, drawn as pins
 - nBuLay over the whole cell, an NWell strip of RING_HEIGHT on the bottom edge and the NWell of the upper half from NWELL_Y. In a cell with a ring all three begin at the ring's left side.
+- in a cell with devices, the NWell and nBuLay of the upper half once more, from NWELL_Y to the top edge and WELL_OVERHANG (0.43 um) past both sides of the cell (doc/template.rst gives the reason)
 - in every cell without a ring, the Metal3 bias strips across the whole width as pins, VPW on track 4 and VNW on track 12. Such a cell must have VPW and VNW among its ports.
 - in a cell with devices, pSD over the upper half from PSD_Y, with a hole over each tie column so that the N+ tie of VNW stays N+
 
@@ -173,9 +174,15 @@ The width is then rounded up to whole sites, or set by ``sites`` when that is la
    * - tie Activ length (two contacts)
      - 2 Cnt.a + Cnt.b + 2 Cnt.c
      - 0.64
-   * - tie Metal2 (so the piece meets M2.d)
-     - 0.20 by M2.d / 0.20 + 0.04
-     - 0.20 by 0.76
+   * - tie Via1 and Via2 pitch (two cuts side by side)
+     - V1.a + V1.b, V2.a + V2.b
+     - 0.41
+   * - tie Metal1 pad (x by y)
+     - Via1 Metal1 pad, 0.41 longer
+     - 0.21 by 0.70
+   * - tie Metal2 cross, vertical and horizontal arm (x by y)
+     - Via1 Metal2 pad, 0.41 longer; Via2 Metal2 pad turned, 0.41 longer
+     - 0.20 by 0.70, 0.70 by 0.20
    * - pSD past the substrate tie's Activ
      - pSD.c1
      - 0.03
@@ -334,4 +341,8 @@ Not supported yet
 
 - Split gates. A column whose PMOS and NMOS gates carry different nets stops the compiler.
 - W below 0.30 um. Every diffusion column is contacted, and one contact with its Activ enclosure on both sides needs 0.30 um.
-- Cells with transistors narrower than 2.28 um. Magic's reader of the kit takes P+ Activ in a region of NWell over nBuLay less than 2.28 um across for a pnpMPA, and the sign-off extracts each cell alone. The inverter of tests/cases/inv.stick (three sites) was run through the sign-off's lvs in a scratch copy of the repository and came out with a pnpMPA in place of its PMOS. At five sites it matched. No library cell is that narrow yet, and the row in signoff/pending stays until one is.
+
+Narrow cells
+------------
+
+A cell of three or four sites is narrower than 2.28 um. Magic's reading of the kit's GDS takes NWell over nBuLay that holds no 2.28 um square for a small deep n-well and reads the P+ Activ in it as a pnpMPA, and signoff extracts each cell alone. Before the well overhang, the inverter of tests/cases/inv.stick at three sites came out of signoff's lvs with a pnpMPA in place of its PMOS, and at five sites it matched. The width of the cell was the cause, not the width of the transistor. With the overhang of 0.43 um, the same inverter at three sites matched with sg13_lv_pmos in a scratch run of signoff's lvs (doc/design_review.rst gives the run). tests/test_compile.py compiles it at three, four and five sites and checks that every P+ Activ lies in the part of NWell over nBuLay that holds a 2.28 um square. No library cell of three or four sites exists yet, so signoff/pending keeps its row until one passes signoff's lvs.

@@ -79,6 +79,17 @@ Wells, buried layer and implants
      - 3.36 um
      - One fixed y in every slice, equal to the NWell edge, so abutted implants merge without
        notches. pSD covers the PMOS half of every cell with P devices.
+   * - well overhang
+     - 0.43 um
+     - In a cell with devices, the PMOS NWell and its nBuLay (3.36 um to the top edge) reach this
+       far past both sides of the cell. signoff's lvs extracts each cell alone with Magic, whose
+       reading of the kit's GDS treats NWell over nBuLay that holds no 2.28 um square as a small
+       deep n-well and reads the P+ Activ in it as a pnpMPA. A cell of three sites (1.44 um) or
+       four (1.92 um) would lose its PMOS. In a scratch run of signoff's lvs, 0.425 um was the
+       least overhang that made the three-site test inverter match (0.42 um did not), and 0.43 um
+       leaves one grid step more. In a row the overhang lies on the PMOS NWell and nBuLay that the
+       neighbouring tap, end cap or slice draws already, so the merged wells of the row are the
+       same. Cells without devices (tap, end cap) keep their wells inside their boundary.
 
 Device rows
 -----------
@@ -122,7 +133,12 @@ Tap and end cap
 The tap ``alder_tap_1`` is two sites wide (0.96 um). Its P+ tie on VPW sits in the isolated
 p-well under the VPW strip, inside a pSD island that meets pSD.a and pSD.k, and its N+ tie on VNW
 sits in the PMOS NWell under the VNW strip, where pSD is left out. Each tie rises to its strip
-through Metal1, Via1, Metal2 and Via2. A band of pSD, 0.31 um high (pSD.a), runs along the tap's
+through two contacts, a Metal1 pad, two Via1 along the column, a Metal2 cross and two Via2 along
+the strip, so that no single lost cut cuts a tie from its strip. A tap whose tie hangs on one
+cut passes every check of the tap alone, and body bias would then never reach the row. The
+horizontal arm of the Metal2 cross (0.13 to 0.83 um) leaves less than M2.b to a wire on either
+side's Metal2 track, so a vertical Metal2 wire on a side of the tap must pass it on another layer
+at the height of the strips. A band of pSD, 0.31 um high (pSD.a), runs along the tap's
 VDD edge. Without it, a cell with P devices in the mirrored row above, placed diagonally to the
 tap's neighbour, would meet that neighbour's pSD at a single corner (pSD.a, pSD.b). The tap keeps the ring strip, the PMOS NWell and nBuLay of
 every slice, so it can stand anywhere in a row without opening the ring.

@@ -32,9 +32,11 @@ MACRO alder_tap_1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.38 0.585 1.98 ;
+        RECT 0.375 1.33 0.585 2.03 ;
       LAYER Metal2 ;
-        RECT 0.38 1.3 0.58 2.06 ;
+        RECT 0.13 1.58 0.83 1.78 ;
+        RECT 0.38 1.33 0.58 1.58 ;
+        RECT 0.38 1.78 0.58 2.03 ;
       LAYER Metal3 ;
         RECT 0 1.58 0.96 1.78 ;
     END
@@ -44,9 +46,11 @@ MACRO alder_tap_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 4.74 0.585 5.34 ;
+        RECT 0.375 4.69 0.585 5.39 ;
       LAYER Metal2 ;
-        RECT 0.38 4.66 0.58 5.42 ;
+        RECT 0.13 4.94 0.83 5.14 ;
+        RECT 0.38 4.69 0.58 4.94 ;
+        RECT 0.38 5.14 0.58 5.39 ;
       LAYER Metal3 ;
         RECT 0 4.94 0.96 5.14 ;
     END

@@ -286,3 +286,61 @@ def test_tap_psd_runs_along_its_vdd_edge(built):
     width = boundary(layout).width() / 1000
     edge = band(0, tp.HEIGHT - RULES["pSD.a"], width, tp.HEIGHT)
     assert (edge - region(layout, tech.PSD)).is_empty()
+
+
+def test_tap_ties_hold_two_cuts_on_every_step(built):
+    layout = built["alder_tap_1"].layout
+    activ, cont, metal1, via1, metal2, via2, metal3 = (
+        region(layout, layer) for layer in (tech.ACTIV, tech.CONT, tech.METAL1, tech.VIA1,
+                                             tech.METAL2, tech.VIA2, tech.METAL3))
+    for y in (tp.VPW_STRIP_Y, tp.VNW_STRIP_Y):
+        strip = metal3.interacting(band(0.2, y - 0.01, 0.3, y + 0.01))
+        tie = activ.interacting(band(0, y - 0.01, 10, y + 0.01))
+        assert tie.count() == 1 and strip.count() == 1
+        m1 = metal1.interacting(cont & tie)
+        m2 = metal2.interacting(via1 & m1)
+        assert m1.count() == 1 and m2.count() == 1
+        steps = {"cont": cont & tie & m1, "via1": via1 & m1 & m2, "via2": via2 & m2 & strip}
+        assert {name: cuts.count() for name, cuts in steps.items()} == {"cont": 2, "via1": 2, "via2": 2}, y
+
+
+# PMOS WELL PAST THE CELL'S SIDES
+def wide_well_misses(layout):
+    """P+ Activ outside the part of NWell over nBuLay that holds a 2.28 um square."""
+    half = nm(1.14)
+    well = region(layout, tech.NWELL) & region(layout, tech.NBULAY)
+    wide = well.sized(-half).sized(half) & well
+    p_plus = region(layout, tech.ACTIV) & region(layout, tech.PSD) & well
+    assert not p_plus.is_empty()
+    return p_plus - wide
+
+
+@pytest.mark.parametrize("sites", [3, 4, 5])
+def test_pmos_lies_in_well_wide_enough_for_magic(write_stick, sites):
+    layout = compiled(write_stick, INVERTER + f"sites {sites}\n")
+    assert boundary(layout).width() == sites * nm(tp.SITE_WIDTH)
+    assert wide_well_misses(layout).is_empty()
+
+
+def test_three_sites_without_overhang_miss_the_wide_well(write_stick, monkeypatch):
+    monkeypatch.setattr(tp, "WELL_OVERHANG", 0.0)
+    assert not wide_well_misses(compiled(write_stick, INVERTER)).is_empty()
+
+
+def test_overhang_only_in_the_pmos_half(built):
+    layout = built["alder_inv_test"].layout
+    width = boundary(layout).width() / 1000
+    over = tp.WELL_OVERHANG
+    for layer in (tech.NWELL, tech.NBULAY):
+        outside = region(layout, layer) - band(0, -1, width, tp.HEIGHT + 1)
+        wanted = band(-over, tp.NWELL_Y, 0, tp.HEIGHT) + band(width, tp.NWELL_Y, width + over, tp.HEIGHT)
+        assert (outside ^ wanted).is_empty()
+
+
+@pytest.mark.parametrize("name", ["alder_tap_1", "alder_endcap_1"])
+def test_cells_without_devices_keep_their_wells_inside(built, name):
+    layout = built[name].layout
+    inside = boundary(layout)
+    for layer in (tech.NWELL, tech.NBULAY):
+        assert inside.contains(region(layout, layer).bbox().p1)
+        assert inside.contains(region(layout, layer).bbox().p2)

@@ -2,14 +2,15 @@
 PYTHON ?= python3.11
 VENV := build/venv
 HDL21 := build/venv-hdl21
-CELLS := alder_tap_1 alder_endcap_1
+CELLS := alder_tap_1 alder_endcap_1 alder_dff_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/alder_site.lef
 SPICE := $(CELLS:%=build/spice/%.spice)
+EXTRACTED := build/extracted/alder_dff_1.spice
 SOURCES := $(wildcard alder/*.py)
 
-.PHONY: all views test unit signoff venvs commit-views clean
+.PHONY: all views extract test unit signoff venvs commit-views clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -42,12 +43,19 @@ build/lef/alder_site.lef: $(SOURCES) $(VENV)/ready
 build/spice/%.spice: netlist/%.py netlist/write_spice.py $(HDL21)/ready
 	$(HDL21)/bin/python -m netlist.write_spice build/spice $*
 
+# EXTRACTION
+# signoff extract writes the netlist that the sign-off simulates; the unit tests read it.
+build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/alder.toml
+	signoff extract signoff/alder.toml $*
+
+extract: $(EXTRACTED)
+
 # The committed views are copies of the built ones; the [[rebuilt]] check compares them.
 commit-views: views
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
 
-unit: views
+unit: views extract
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: views

@@ -12,8 +12,6 @@ from alder.tech import RULES, nm
 # SIZES DERIVED FROM THE RULES
 CONTACT = RULES["Cnt.a"]
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
-END_DIFFUSION = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]     # Activ edge to gate
-SHARED_DIFFUSION = 2 * RULES["Cnt.f"] + RULES["Cnt.a"]               # gate to gate
 TIE_ACTIV = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 TIE_LENGTH = 2 * CONTACT + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]
 TIE_PSD = 0.09              # pSD around a p-well tie, so the island meets pSD.a and pSD.k
@@ -27,9 +25,12 @@ RING_COLUMN = round(RULES["nmosi.b"] - tp.ACTIV_EDGE, 3)
 WIRE = 0.20                 # Metal1 to Metal3 wires
 VIA1_PAD = {"m1": (RULES["V1.a"] + 2 * RULES["V1.c"], RULES["V1.a"] + 2 * RULES["V1.c1"]),
             "m2": (RULES["V1.a"] + 2 * RULES["M2.c"], RULES["V1.a"] + 2 * RULES["M2.c1"])}
+GATE_CLEAR = VIA1_PAD["m1"][0] / 2 + RULES["M1.b"] + CONTACT / 2    # gate to contact column, beside an outer gate contact
 VIA2_PAD = {"m2": (RULES["V2.a"] + 2 * RULES["V2.c"], RULES["V2.a"] + 2 * RULES["V2.c1"]),
             "m3": (RULES["V2.a"] + 2 * RULES["V2.c1"], RULES["V2.a"] + 2 * RULES["M3.c"])}
 GATE_PAD = CONTACT + 2 * RULES["Cnt.d"]
+MIDDLE = (round(tp.NMOS_TOP + RULES["Cnt.e"] + CONTACT / 2, 3),        # gate contacts between the rows
+          round(tp.PMOS_BOTTOM - RULES["Cnt.e"] - CONTACT / 2, 3))
 LAYER = {"m1": tech.METAL1, "m2": tech.METAL2, "m3": tech.METAL3}
 PIN = {"m1": tech.METAL1_PIN, "m2": tech.METAL2_PIN, "m3": tech.METAL3_PIN}
 TEXT = {"m1": tech.METAL1_TEXT, "m2": tech.METAL2_TEXT, "m3": tech.METAL3_TEXT}
@@ -92,41 +93,69 @@ def place(cell):
     return starts, round(sites * tp.SITE_WIDTH, 3), devices
 
 
+def gate_sides(stick):
+    """{gate index: set of "above", "below" or "middle"} from the gate contacts of the routes."""
+    sides = {}
+    for route in stick.routes:
+        if route.layer == "gc":
+            point = route.points[0]
+            sides.setdefault(point.index, set()).add(side_of(point.track * tp.TRACK))
+    return sides
+
+
+def side_of(y):
+    """Where a gate contact at y lies: "middle" between the rows, "above" or "below" them, or None."""
+    if MIDDLE[0] - 1e-9 <= y <= MIDDLE[1] + 1e-9:
+        return "middle"
+    if y > MIDDLE[1]:
+        return "above" if y >= tp.PMOS_BOTTOM else None
+    return "below" if y <= tp.NMOS_TOP else None
+
+
 def lay_devices(cell, x0):
     """Gate and diffusion-contact x of the P and N rows, which share one skeleton."""
     rows = cell.stick.rows
     p, n = rows["p"], rows["n"]
     if [len(s) for s in p.segments] != [len(s) for s in n.segments]:
         cell.fail(n.line, "the prow and nrow must have the same gates and breaks, column by column")
+    sides = gate_sides(cell.stick)
     gates, diffusions, spans, x = [], [], [], x0 + tp.DEVICE_EDGE
     for p_segment, n_segment in zip(p.segments, n.segments):
         left = x
-        diffusions.append(x + RULES["Cnt.c"] + CONTACT / 2)
-        x += END_DIFFUSION
+        contact = tech.snap(x + RULES["Cnt.c"] + CONTACT / 2)
+        diffusions.append(contact)
         pairs = list(zip(p_segment[1::2], n_segment[1::2]))
         for k, (p_gate, n_gate) in enumerate(pairs):
-            if p_gate.net != n_gate.net:
-                cell.fail(n.line, f"gate {len(gates)} has {p_gate.net} in the prow and {n_gate.net} in the nrow; split gates are not supported")
-            lengths = {tech.L_MIN if gate.l is None else gate.l for gate in (p_gate, n_gate)}
-            if len(lengths) > 1:
-                cell.fail(n.line, f"gate {len(gates)} has two lengths")
-            length = lengths.pop()
-            for size in (p_gate.w, n_gate.w, length):
+            index = len(gates)
+            lengths = [gate_length(gate) for gate in (p_gate, n_gate)]
+            for size in (p_gate.w, n_gate.w, *lengths):
                 if not on_grid(size):
-                    cell.fail(n.line, f"gate {len(gates)}: {size} um is off the {tech.GRID} um grid")
-            if length < tech.L_MIN:
-                cell.fail(n.line, f"gate {len(gates)}: L {length} is below the {tech.L_MIN} um of Gat.a")
-            gates.append((tech.snap(x), length, p_gate, n_gate))
-            x += length
-            if k < len(pairs) - 1:
-                diffusions.append(x + RULES["Cnt.f"] + CONTACT / 2)
-                x += SHARED_DIFFUSION
-        diffusions.append(x + RULES["Cnt.f"] + CONTACT / 2)
-        x += END_DIFFUSION
+                    cell.fail(n.line, f"gate {index}: {size} um is off the {tech.GRID} um grid")
+            if min(lengths) < tech.L_MIN:
+                cell.fail(n.line, f"gate {index}: L {min(lengths)} is below the {tech.L_MIN} um of Gat.a")
+            if lengths[0] != lengths[1]:
+                if p_gate.net == n_gate.net:
+                    cell.fail(n.line, f"gate {index} has two lengths; only a split gate may")
+                if not on_grid(abs(lengths[0] - lengths[1]) / 2):
+                    cell.fail(n.line, f"gate {index}: the two lengths of a split gate differ by a multiple of {2 * tech.GRID} um, so both centre on one grid point")
+            length = max(lengths)
+            if p_gate.net != n_gate.net and not {"above", "below"} <= sides.get(index, set()):
+                cell.fail(n.line, f"gate {index} is split ({p_gate.net} in the prow, {n_gate.net} in the nrow) "
+                                  "and needs a gate contact above the prow and one below the nrow")
+
+            # A gate contacted above or below the rows takes a Via1 pad, which must keep M1.b
+            # from the contact columns on both sides; its diffusion grows to make room.
+            gap = RULES["Cnt.f"] + CONTACT / 2
+            if sides.get(index, set()) - {"middle"}:
+                gap = max(gap, tech.snap_up(GATE_CLEAR - length / 2))
+            gate_x = tech.snap(contact + gap)
+            gates.append((gate_x, length, p_gate, n_gate))
+            contact = tech.snap(gate_x + length + gap)
+            diffusions.append(contact)
+        x = contact + CONTACT / 2 + RULES["Cnt.c"]
         spans.append((left, x))
         x += RULES["Act.b"]
-    return {"gates": gates, "diffusions": [tech.snap(d) for d in diffusions], "spans": spans,
-            "end": spans[-1][1]}
+    return {"gates": gates, "diffusions": diffusions, "spans": spans, "end": spans[-1][1]}
 
 
 # DRAWING
@@ -265,6 +294,16 @@ def draw_devices(cell, devices):
             for k in range(count):
                 start = left if k == 0 else diffusions[index + k]
                 end = right if k == count - 1 else diffusions[index + k + 1]
+
+                # Where the Activ steps down to a narrower neighbour, the wider gate still
+                # needs Act.c of diffusion past its own edge.
+                gx, length, _, _ = gates[column_of_gate + k]
+                half = gate_length(segment[2 * k + 1]) / 2
+                centre = gx + length / 2
+                if k > 0 and widths[k - 1] < widths[k]:
+                    start = min(start, tech.snap_down(centre - half - RULES["Act.c"]))
+                if k < count - 1 and widths[k + 1] < widths[k]:
+                    end = max(end, tech.snap_up(centre + half + RULES["Act.c"]))
                 cell.add(tech.ACTIV, row_box(cell, kind, start, end, widths[k], rows[kind].line))
             for j, net in enumerate(nets):
                 near = [widths[k] for k in (j - 1, j) if 0 <= k < count]
@@ -276,12 +315,33 @@ def draw_devices(cell, devices):
                 to = (tp.HEIGHT if kind == "p" else 0.0) if net == rail else None
                 draw_contacts(cell, diffusions[index + j], ys, to)
         for k in range(count):
-            gx, length, p_gate, n_gate = gates[column_of_gate + k]
-            n_low, _ = row_span("n", n_gate.w)
-            _, p_high = row_span("p", p_gate.w)
-            cell.add(tech.GATPOLY, box(gx, n_low - RULES["Gat.c"], gx + length, p_high + RULES["Gat.c"]))
+            draw_gate(cell, column_of_gate + k)
         column_of_gate += count
         index += count + 1
+
+
+def gate_length(gate):
+    return tech.L_MIN if gate.l is None else gate.l
+
+
+def draw_gate(cell, index):
+    """GatPoly of one gate, cut between the rows when split, and reaching its outer contacts."""
+    gx, length, p_gate, n_gate = cell.devices["gates"][index]
+    centre = gx + length / 2
+    n_low, _ = row_span("n", n_gate.w)
+    _, p_high = row_span("p", p_gate.w)
+    bottom, top = n_low - RULES["Gat.c"], p_high + RULES["Gat.c"]
+    for route in cell.stick.routes:
+        point = route.points[0]
+        if route.layer == "gc" and point.index == index:
+            y = point.track * tp.TRACK
+            bottom, top = min(bottom, y), max(top, y)
+    if p_gate.net == n_gate.net:
+        cell.add(tech.GATPOLY, box(gx, bottom, gx + length, top))
+    else:
+        half_n, half_p = gate_length(n_gate) / 2, gate_length(p_gate) / 2
+        cell.add(tech.GATPOLY, box(centre - half_n, bottom, centre + half_n, tp.NMOS_TOP + RULES["Gat.c"]))
+        cell.add(tech.GATPOLY, box(centre - half_p, tp.PMOS_BOTTOM - RULES["Gat.c"], centre + half_p, top))
 
 
 def row_span(kind, w):
@@ -328,6 +388,10 @@ def draw_route(cell, route):
         x, y = xy[0]
         pads = VIA1_PAD if route.layer == "via1" else VIA2_PAD
         for layer, (w, h) in pads.items():
+            # A pad runs along the wires that meet it, so a wire and its pad leave no notch.
+            runs = wire_directions(cell, route.net, layer, x, y)
+            if (runs == {"h"} and h > w) or (runs == {"v"} and w > h):
+                w, h = h, w
             cell.add(LAYER[layer], centred(x, y, w, h))
         size = RULES["V1.a"] if route.layer == "via1" else RULES["V2.a"]
         cell.add(tech.VIA1 if route.layer == "via1" else tech.VIA2, centred(x, y, size, size))
@@ -340,17 +404,48 @@ def draw_route(cell, route):
                 cell.add(LAYER[route.layer], shape)
 
 
+def wire_directions(cell, net, layer, x, y):
+    """"h" and "v" for the wires of net on layer that run through (x, y)."""
+    found = set()
+    for route in cell.stick.routes:
+        if route.layer != layer or route.net != net:
+            continue
+        xy = [(x_of(cell, p, route.line), p.track * tp.TRACK) for p in route.points]
+        for (x0, y0), (x1, y1) in zip(xy, xy[1:]):
+            if abs(y0 - y) < 1e-9 and abs(y1 - y) < 1e-9 and min(x0, x1) - 1e-9 <= x <= max(x0, x1) + 1e-9 and x0 != x1:
+                found.add("h")
+            if abs(x0 - x) < 1e-9 and abs(x1 - x) < 1e-9 and min(y0, y1) - 1e-9 <= y <= max(y0, y1) + 1e-9 and y0 != y1:
+                found.add("v")
+    return found
+
+
 def draw_gate_contact(cell, route, x, y):
     point = route.points[0]
     if point.axis != "g":
         cell.fail(route.line, "a gate contact sits on a gate, g<k>,<track>")
-    gate = cell.devices["gates"][point.index]
-    if gate[2].net != route.net:
-        cell.fail(route.line, f"gate {point.index} is {gate[2].net}, not {route.net}")
-    low = tp.NMOS_TOP + RULES["Cnt.e"] + CONTACT / 2
-    high = tp.PMOS_BOTTOM - RULES["Cnt.e"] - CONTACT / 2
-    if not low - 1e-9 <= y <= high + 1e-9:
-        cell.fail(route.line, f"a gate contact must lie between the rows, {low:.3f} to {high:.3f} um")
+    _, _, p_gate, n_gate = cell.devices["gates"][point.index]
+    side = side_of(y)
+    if side == "middle":
+        if p_gate.net != n_gate.net:
+            cell.fail(route.line, f"gate {point.index} is split, so it is contacted above the prow and below the nrow, not between the rows")
+        if p_gate.net != route.net:
+            cell.fail(route.line, f"gate {point.index} is {p_gate.net}, not {route.net}")
+    elif side == "above":
+        if p_gate.net != route.net:
+            cell.fail(route.line, f"gate {point.index} is {p_gate.net} in the prow, not {route.net}")
+        low = row_span("p", p_gate.w)[1] + RULES["Cnt.e"] + CONTACT / 2
+        high = tp.HEIGHT - tp.RAIL_WIDTH / 2 - RULES["M1.e"] - VIA1_PAD["m1"][1] / 2
+        if not low - 1e-9 <= y <= high + 1e-9:
+            cell.fail(route.line, f"a gate contact above the prow lies from {low:.3f} to {high:.3f} um, clear of the PMOS Activ (Cnt.e) and the VDD rail (M1.e)")
+    elif side == "below":
+        if n_gate.net != route.net:
+            cell.fail(route.line, f"gate {point.index} is {n_gate.net} in the nrow, not {route.net}")
+        low = tp.RAIL_WIDTH / 2 + RULES["M1.e"] + VIA1_PAD["m1"][1] / 2
+        high = row_span("n", n_gate.w)[0] - RULES["Cnt.e"] - CONTACT / 2
+        if not low - 1e-9 <= y <= high + 1e-9:
+            cell.fail(route.line, f"a gate contact below the nrow lies from {low:.3f} to {high:.3f} um, clear of the VSS rail (M1.e) and the NMOS Activ (Cnt.e)")
+    else:
+        cell.fail(route.line, f"a gate contact lies between the rows ({MIDDLE[0]:.3f} to {MIDDLE[1]:.3f} um), above the prow or below the nrow")
     cell.add(tech.GATPOLY, centred(x, y, GATE_PAD, GATE_PAD))
     cell.add(tech.CONT, centred(x, y, CONTACT, CONTACT))
     cell.add(tech.METAL1, centred(x, y, CONTACT, CONTACT + 2 * RULES["M1.c1"]))

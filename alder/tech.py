@@ -1,3 +1,5 @@
+import math
+
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -89,6 +91,16 @@ L_MIN = RULES["Gat.a"]
 def snap(value):
     """Round a length in um to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 3)
+
+
+def snap_up(value):
+    """Round a length in um up to the manufacturing grid."""
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+
+
+def snap_down(value):
+    """Round a length in um down to the manufacturing grid."""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 3)
 
 
 def nm(value):

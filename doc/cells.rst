@@ -53,9 +53,168 @@ Cells built
      - Closes the ring at a row end with a vertical NWell strip over nBuLay, and holds a P+
        substrate tie on VSS outside the ring. It is mirrored at the right end of a row and must
        only face outwards.
+   * - alder_dff_1
+     - 10 sites
+     - E-TSPC D flip-flop, rising edge, with a static output inverter. Pins D and CLK (inputs)
+       and Q (output) on Metal2. Described below.
 
 A row is laid as end cap, tap, cells, tap and end cap, with taps at most 28 um apart. The slices
 hold no well ties of their own.
+
+alder_dff_1
+-----------
+
+The flip-flop follows the E-TSPC form that the divide-by-3 of Low Power Counter Design Using
+Wired Logic Circuit Technique (Section 2) builds on. Three stages of one pMOS and one nMOS each
+store the data on their nodes, and a static inverter drives Q, so no wire loads a dynamic node and
+Q reaches the rails. The schematic is netlist/alder_dff_1.py and the layout cells/alder_dff_1.stick.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 12 44
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - gate
+     - role
+   * - p1
+     - sg13_lv_pmos
+     - 0.30
+     - 0.50
+     - D
+     - pulls A high while CLK is low and D is low
+   * - n1
+     - sg13_lv_nmos
+     - 0.30
+     - 0.60
+     - CLK
+     - holds A low while CLK is high, against p1 when D is low
+   * - p2
+     - sg13_lv_pmos
+     - 1.70
+     - 0.13
+     - CLK
+     - precharges B while CLK is low, against n2 when A is high
+   * - n2
+     - sg13_lv_nmos
+     - 0.60
+     - 0.40
+     - A
+     - discharges B after the rising edge when A was high
+   * - p3
+     - sg13_lv_pmos
+     - 0.60
+     - 0.13
+     - B
+     - pulls QB high while CLK is high and B is low, against n3
+   * - n3
+     - sg13_lv_nmos
+     - 0.30
+     - 0.80
+     - CLK
+     - pulls QB low while CLK is high and B is high
+   * - p4, n4
+     - inverter
+     - 0.80, 0.50
+     - 0.13
+     - QB
+     - static output Q
+
+A is the node of the first stage, B that of the second, and QB that of the third. On the rising
+edge A holds the inverse of D from the low phase, B falls if A is high, and QB takes the inverse
+of D. QB is held on its own capacitance while CLK is low. Three ratioed conditions set the sizes:
+n1 must keep A below the threshold of n2 against p1, p2 must keep B high enough against n2 that p3
+stays off, and p3 must lift QB above the threshold of the output inverter against n3. At the edge,
+n2 must discharge B before n1 has pulled A down, which is why n1 and n3 are long and weak. Each
+ratioed condition draws static current while it lasts.
+
+Operating conditions
+~~~~~~~~~~~~~~~~~~~~
+
+- D may change only while CLK is high. A D that rises while CLK is low is not captured, because
+  node A, once charged by a low D, is discharged only at the next rising edge. A D that falls
+  while CLK is low is captured. In a divider, D comes from a flip-flop on the same clock and
+  changes just after the rising edge, so the condition holds there.
+- CLK must not stay low longer than its nodes hold. The bench below tests low phases of 5 ns
+  (100 MHz).
+
+signoff's logic check runs the cell on its own vectors in signoff/alder.toml, which change D only
+while CLK is high, with a step of 2 ns. With signoff's default vectors and 6 ns steps the check
+failed in 7 of 48 steps at tt and ss and 8 of 48 at ff: D rose while CLK was low and was not
+captured, and at ff Q fell to 0.43 V while CLK stayed low for three steps.
+
+Schematic bench
+~~~~~~~~~~~~~~~
+
+benches/dff_schematic.sp clocks the flip-flop with 20 ps edges and a 3 fF load on Q, and changes
+D a quarter period after each rising edge through the pattern 0 1 1 0 1 0 0 1 1 0 0 0 1 1 1 0.
+alder/follow.py reads the waveforms after the run and judges Q over each period from 0.35 of a
+period after a rising edge to just before the next one. It prints q_follows_d (1 when Q stays within
+10% of the rail that D asked for after all 16 judged edges), q_errors and q_margin (the least share
+of VDD by which Q stays off the wrong rail). signoff runs the bench only when a specification row
+names it, so it is run by hand with ``signoff sim``.
+
+The table gives q_margin from ``signoff sim signoff/alder.toml dff_schematic --schematic --corner
+C --at fin=1e9,1e8 --at vpw=-0.6,0,0.3`` on the schematic, and from the same command without
+``--schematic`` on the netlist of ``signoff extract``, run with signoff 1.6c on 2026-12-20.
+q_follows_d was 1 at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 16 16
+
+   * - corner
+     - fin
+     - VPW (V)
+     - schematic
+     - extracted
+   * - tt
+     - 1 GHz
+     - -0.6, 0, +0.3
+     - 0.973, 0.974, 0.975
+     - 0.977, 0.978, 0.979
+   * - tt
+     - 100 MHz
+     - -0.6, 0, +0.3
+     - 0.972, 0.973, 0.974
+     - 0.977, 0.977, 0.978
+   * - ss
+     - 1 GHz
+     - -0.6, 0, +0.3
+     - 0.966, 0.967, 0.969
+     - 0.972, 0.972, 0.974
+   * - ss
+     - 100 MHz
+     - -0.6, 0, +0.3
+     - 0.967, 0.968, 0.969
+     - 0.972, 0.972, 0.974
+   * - ff
+     - 1 GHz
+     - -0.6, 0, +0.3
+     - 0.979, 0.980, 0.981
+     - 0.983, 0.983, 0.984
+   * - ff
+     - 100 MHz
+     - -0.6, 0, +0.3
+     - 0.979, 0.980, 0.981
+     - 0.982, 0.983, 0.983
+
+The sizes came from random searches over W and L of the six E-TSPC devices, each candidate
+simulated on the schematic in ngspice at the points of the table and at the extra points below.
+The scripts of these searches are not kept in the repository. A first sizing passed every point on
+its schematic but failed at ss, 1 GHz and VPW -0.6 V on its extracted netlist (q_margin 0.455), because
+the wiring of A and B (about 1 fF each) slowed the race at the rising edge. The searches were then
+run with 1.0, 0.95 and 0.75 fF added to A, B and QB, and the sizes above were the one candidate
+that held every point of the table with those capacitors.
+
+At the extra points the flip-flop does not hold. On its extracted netlist at ff, 125 C, 1.32 V and
+100 MHz (``--corner ff --at temp=125 --at vpw=-0.6,0,0.3 --at fin=1e8``), q_follows_d was 1 at
+VPW -0.6 V (q_margin 0.979) and 0 at VPW 0 V and +0.3 V (4 errors each, q_margin -0.008 both). In
+a 5 ns low phase the leakage of fast silicon at 125 C moves the held nodes across their
+thresholds. This is the case R2-4 of the design review, which the divider benches must meet, and
+signoff/pending lists it.
 
 Cells still to build
 --------------------
@@ -70,9 +229,6 @@ hold for the design of each cell.
 
    * - cell
      - requirement beyond the plan's description
-   * - alder_dff_1
-     - E-TSPC D flip-flop with a static output stage. Sized on the schematic at tt, ss and ff with
-       VPW at -0.6, 0 and +0.3 V.
    * - alder_div3w_1
      - Wired divide-by-3 of Low Power Counter Design Using Wired Logic Circuit Technique
        (Section 2). Its ratioed stages are sized and run with the skewed sf and fs models at the

@@ -3,7 +3,7 @@ Design review findings
 
 These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13) and of a second reading of the plan (R2-1 to R2-5), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
 
-We are at step 1 of the build order in the architecture plan (section Build order). It brings the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+We are at step 2 of the build order in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, and step 2 brings alder_dff_1 through the same checks. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
 
 Findings of the design review
 -----------------------------
@@ -35,7 +35,7 @@ Findings of the design review
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
      - Specification rows at 100 MHz with forward bias at every corner, a standby bench with the clock parked under reverse bias, step_ns on dynamic cells, and a static-fed variant (alder_div3s_1) if the paper's topology loses Q1b. The architecture plan, section The wired divide-by-3.
      - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 9 (the standby bench).
-     - Open until steps 3 and 9.
+     - Open until steps 3 and 9. alder_dff_1 sets step_ns = 2 with its own vectors in signoff/alder.toml, and passes signoff's logic check at tt, ss and ff. On its extracted netlist it loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists.
    * - DR-4
      - major
      - With a guard band of 2.2 um, a kit cell abutting the macro puts its NWell 1.96 um (side) or 1.81 um (top) from our nBuLay, against NBL.d of 2.2 um. Two mirrored kit rows generate nBuLay 2.96 um from ours, against NBL.c of 3.2 um. The default macro halo of 40 um hides both.
@@ -88,8 +88,8 @@ Findings of the design review
      - none
      - A slice without well ties was expected to fail LVS with floating bodies.
      - None, because a trial refuted the case. A tapless inverter between a tap and an end cap passed drc, lvs and abutment, and ``signoff extract`` gave its bodies on VPW and VNW.
-     - The tap and the end cap pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. The check that each NMOS body lands on VPW and each PMOS body on VNW comes with alder_dff_1 in step 2, where a test reads build/extracted/alder_dff_1.spice from ``signoff extract``. In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, because its NWell over nBuLay was too narrow for Magic (see Review after the first cells). With the well overhang the three-site inverter matched in the trial T-1 below, with the same bodies. signoff/pending keeps the narrow-cell row until a library cell of three or four sites passes.
-     - Open until step 2.
+     - The tap, the end cap and alder_dff_1 pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. alder_dff_1 holds no well tie. tests/test_bodies.py reads build/extracted/alder_dff_1.spice, which ``signoff extract`` writes in ``make extract`` before the unit tests, and asserts that its four sg13_lv_nmos have their bodies on VPW and its four sg13_lv_pmos on VNW (alder/bodies.py, with its own cases for a body on another net, a device line without four nodes and a missing netlist). In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, because its NWell over nBuLay was too narrow for Magic (see Review after the first cells). With the well overhang the three-site inverter matched in the trial T-1 below, with the same bodies. signoff/pending keeps the narrow-cell row until a library cell of three or four sites passes.
+     - Closed for alder_dff_1 by the test on its extracted netlist. Each later cell with devices gets the same test.
    * - DR-13
      - note
      - The body effect of sg13_lv_nmos is modest (-41 mV at +0.3 V and +61 mV at -0.6 V, at tt and 25 C), which bounds what the bias can gain. No fault.

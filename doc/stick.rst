@@ -60,7 +60,7 @@ Statements
      - A Via1 (Metal1 to Metal2) or Via2 (Metal2 to Metal3) with its two metal pads at one point.
    * - gc
      - ``gc NET g<k>,<track>``
-     - A gate contact on gate k, with its GatPoly pad, contact and Metal1 pad. NET must be the gate's net.
+     - A gate contact on gate k, with its GatPoly pad, contact and Metal1 pad. Between the rows NET must be the gate's net in both rows. Above the prow it contacts the PMOS gate and below the nrow the NMOS gate, and NET must be the net of that row's gate.
 
 Coordinates
 -----------
@@ -87,22 +87,31 @@ Device rows
 
 A row alternates diffusion nets and gates, and begins and ends with diffusion, as in ``prow VDD A(1.00) Y B(1.00) VDD``. A gate is written ``NET(W)`` or ``NET(W/L)`` in um, and both numbers must lie on the 5 nm grid. L defaults to the least gate length of Gat.a (0.13 um). ``|`` breaks the diffusion, and each piece between breaks holds at least one gate.
 
-The two rows share one skeleton. They must have the same pieces with the same number of gates in each, and gate k lies at the same x in both rows, with the same net and the same L. Only W may differ between the rows.
+The two rows share one skeleton. They must have the same pieces with the same number of gates in each, and gate k lies at the same x in both rows. W may differ between the rows. A gate with the same net in both rows has one L. A gate with a different net in each row is split, described below, and may have a different L in each row.
 
 The compiler draws a row as follows.
 
 - The NMOS Activ hangs down from NMOS_TOP and the PMOS Activ rises from PMOS_BOTTOM. Both rows thus face the gate contacts in the middle of the slice. W must fit between NMOS_TOP and NMOS_BOTTOM (1.73 um) or between PMOS_BOTTOM and PMOS_TOP (2.74 um).
-- The Activ under each gate has that gate's W. Neighbouring gates of different W therefore give a stepped Activ edge, with the step at the contact column between them.
+- The Activ under each gate has that gate's W. Neighbouring gates of different W therefore give a stepped Activ edge. The step lies at the contact column between them, or far enough toward the narrower gate that the wider gate keeps Act.c (0.23 um) of diffusion past its edge.
 - Each diffusion column is contacted. It gets as many contacts as fit at the contact pitch in the narrower of its neighbouring gates, centred on that width. In the PMOS row the contacts stop low enough that their Metal1 keeps M1.e from the VDD rail.
 - A diffusion on the row's rail (VDD in the prow, VSS in the nrow) has its contact Metal1 run to the rail. The compiler connects no other diffusion or gate. Routes connect them, and LVS against the schematic checks the connections that the names describe.
-- The gate GatPoly runs from Gat.c below the NMOS Activ to Gat.c above the PMOS Activ. Gate and contact x positions are snapped to the 5 nm grid.
+- The gate GatPoly runs from Gat.c below the NMOS Activ to Gat.c above the PMOS Activ, and on to any gate contact above or below the rows. Gate and contact x positions are snapped to the 5 nm grid.
+
+Split gates
+-----------
+
+E-TSPC stages drive the pMOS and the nMOS of one column from different nets, as in ``prow A D(0.30/0.50) VDD`` over ``nrow A CLK(0.30/0.60) VSS``. Such a gate is split. Its GatPoly is cut between the rows, from Gat.c above the NMOS Activ to Gat.c below the PMOS Activ (a gap of 0.34 um). The gap between the rows holds one gate contact at most in a column, so each half is contacted outside the rows, the PMOS half by a ``gc`` above the prow and the NMOS half by a ``gc`` below the nrow. A split gate without both contacts stops the compiler. Each half has its own L, and both centre on the column, so the two lengths must differ by a multiple of 10 nm.
+
+A gate contacted above or below the rows sits beside the contact columns of its own row, whose Metal1 may run to the rail. The compiler therefore widens the diffusion on both sides of such a gate, so that each contact column lies at least GATE_CLEAR (0.365 um) from the gate's centre. That leaves M1.b between a Via1 pad on the gate contact and the contact columns, and room for a Metal1 wire along the gate through its row.
 
 Routes
 ------
 
 - Every wire is 0.20 um wide on all three metals and reaches 0.10 um past its end points. Each step between two points runs either along one column (same axis and index, vertical) or along one track (horizontal). A ``t`` point and a ``d`` point are different columns even at the same x.
 - ``pin`` draws the wire a second time on the pin datatype of its metal (8/2, 10/2 or 30/2) with the net's label (datatype 25) at its centre. Only a wire can be a pin, and only of a port.
-- A gate contact must lie between the rows, from Cnt.e above the NMOS Activ to Cnt.e below the PMOS Activ. With the template's rows this window runs from y = 3.19 to 3.45 um, which leaves track 8 as the only track for a gate contact.
+- A gate contact lies between the rows, from Cnt.e above the NMOS Activ to Cnt.e below the PMOS Activ. With the template's rows this window runs from y = 3.19 to 3.45 um, which leaves track 8 as the only track there.
+- A gate contact above the prow lies at least Cnt.e above that gate's PMOS Activ, and low enough that a Via1 pad on it keeps M1.e from the VDD rail (y up to 6.135 um, track 14). One below the nrow lies at least Cnt.e below that gate's NMOS Activ and high enough for the same clearance from the VSS rail (y from 0.585 um, track 2).
+- A via's pads have the size of the table below, and each pad is turned to run along the wires of its net on its metal that pass through the via, when they all run one way. A wire then meets its pad without a notch (M1.b, M2.b).
 
 What the compiler adds
 ----------------------
@@ -201,6 +210,9 @@ The width is then rounded up to whole sites, or set by ``sites`` when that is la
    * - Via2 cut, its Metal2 pad and its Metal3 pad (x by y)
      - V2.a, V2.a + 2 V2.c by V2.a + 2 V2.c1, V2.a + 2 V2.c1 by V2.a + 2 M3.c
      - 0.19, 0.20 by 0.29, 0.29 by 0.20
+   * - gate centre to contact column, beside a gate contact above or below the rows
+     - (V1.a + 2 V1.c) / 2 + M1.b + Cnt.a / 2
+     - 0.365
    * - gate contact GatPoly pad
      - Cnt.a + 2 Cnt.d
      - 0.30 square
@@ -233,7 +245,7 @@ These messages came from compiling small files that each break one rule:
 
 .. code-block:: text
 
-   error: c.stick:5: gate 0 has A in the prow and B in the nrow; split gates are not supported
+   error: c.stick:4: gate 0 is split (A in the prow, B in the nrow) and needs a gate contact above the prow and one below the nrow
    error: d.stick:4: W 0.25 is below the 0.30 um that a contacted diffusion needs
    error: i.stick:5: a wire runs along a column or a track, never across both
    error: j.stick:3: the ring must be the last column
@@ -339,7 +351,6 @@ Each row is one piece of diffusion with gate A and two contact columns, d0 on th
 Not supported yet
 -----------------
 
-- Split gates. A column whose PMOS and NMOS gates carry different nets stops the compiler.
 - W below 0.30 um. Every diffusion column is contacted, and one contact with its Activ enclosure on both sides needs 0.30 um.
 
 Narrow cells

@@ -5,7 +5,7 @@ from alder import compile as compiler
 from alder import stick as sticks
 from alder import tech, template as tp
 from alder.tech import RULES, nm
-from conftest import STICKS, band, labels, region
+from conftest import CASES, STICKS, band, labels, region
 
 INVERTER = STICKS["alder_inv_test"].read_text()
 GATE_STICK = "cell alder_gate_test\nports A VDD VSS VPW VNW\nprow VDD A({p}) VDD\nnrow VSS A({n}) VSS\n"
@@ -225,11 +225,11 @@ def test_route_above_the_top_track_fails(write_stick):
     assert caught.value.line == 9
 
 
-def test_gate_contact_outside_the_rows_gap_fails(write_stick):
+def test_gate_contact_over_the_pmos_activ_fails(write_stick):
     with pytest.raises(compiler.CompileError) as caught:
         compiled(write_stick, inverter_with("gc A g0,8", "gc A g0,9"))
     assert caught.value.line == 6
-    assert "between the rows" in str(caught.value)
+    assert "clear of the PMOS Activ" in str(caught.value)
 
 
 # TAP AND END CAP
@@ -344,3 +344,94 @@ def test_cells_without_devices_keep_their_wells_inside(built, name):
     for layer in (tech.NWELL, tech.NBULAY):
         assert inside.contains(region(layout, layer).bbox().p1)
         assert inside.contains(region(layout, layer).bbox().p2)
+
+
+# SPLIT GATES AND GATE CONTACTS OUTSIDE THE ROWS
+SPLIT = (CASES / "split.stick").read_text()
+
+
+def split_with(old, new):
+    assert old in SPLIT
+    return SPLIT.replace(old, new, 1)
+
+
+def test_split_gate_is_cut_between_the_rows(write_stick):
+    layout = compiled(write_stick, SPLIT)
+    poly = region(layout, tech.GATPOLY)
+    pieces = sorted((piece.bbox() for piece in poly.each()), key=lambda b: b.bottom)
+    assert len(pieces) == 2
+    lower, upper = pieces
+    assert lower.top == nm(tp.NMOS_TOP + RULES["Gat.c"])
+    assert upper.bottom == nm(tp.PMOS_BOTTOM - RULES["Gat.c"])
+    assert upper.bottom - lower.top >= nm(RULES["Gat.b"])
+    contacts = region(layout, tech.CONT)
+    assert not (contacts & db.Region(lower)).is_empty()
+    assert not (contacts & db.Region(upper)).is_empty()
+    assert lower.bottom < nm(4 * tp.TRACK) and upper.top > nm(12 * tp.TRACK)
+
+
+def test_contact_columns_keep_clear_of_an_outer_gate_contact(write_stick):
+    layout = compiled(write_stick, SPLIT)
+    gate = (region(layout, tech.GATPOLY) & region(layout, tech.ACTIV)).bbox()
+    centre = gate.center().x
+    columns = sorted({c.bbox().center().x for c in (region(layout, tech.CONT) & region(layout, tech.ACTIV)).each()})
+    assert len(columns) == 2
+    assert min(abs(x - centre) for x in columns) >= nm(compiler.GATE_CLEAR)
+    metal1 = region(layout, tech.METAL1)
+    assert metal1.space_check(nm(RULES["M1.b"])).is_empty()
+
+
+def test_unsplit_gate_contacted_below_gets_the_same_room(write_stick):
+    text = ("cell g\nports A Y VDD VSS VPW VNW\nprow VDD A(1.00) Y\nnrow VSS A(0.50) Y\n"
+            "gc A g0,4\nm1 A g0,3 g0,4\nm1 Y d1,6 d1,10\n")
+    layout = compiled(write_stick, text)
+    assert len(list(region(layout, tech.GATPOLY).each())) == 1
+    gate = (region(layout, tech.GATPOLY) & region(layout, tech.ACTIV)).bbox().center().x
+    columns = {c.bbox().center().x for c in (region(layout, tech.CONT) & region(layout, tech.ACTIV)).each()}
+    assert min(abs(x - gate) for x in columns) >= nm(compiler.GATE_CLEAR)
+
+
+@pytest.mark.parametrize("old, new, line, words", [
+    pytest.param("gc CLK g0,4\n", "", 5, "needs a gate contact above the prow and one below", id="no-contact-below"),
+    pytest.param("gc D g0,12\n", "", 5, "needs a gate contact above the prow and one below", id="no-contact-above"),
+    pytest.param("gc D g0,12", "gc D g0,12\ngc D g0,8", 7, "contacted above the prow and below the nrow", id="middle"),
+    pytest.param("gc D g0,12", "gc CLK g0,12", 6, "is D in the prow, not CLK", id="wrong-net-above"),
+    pytest.param("gc CLK g0,4", "gc D g0,4", 8, "is CLK in the nrow, not D", id="wrong-net-below"),
+    pytest.param("gc D g0,12\nm1 D g0,12 g0,13", "gc D g0,11\nm1 D g0,11 g0,13", 6, "clear of the PMOS Activ",
+                 id="above-on-activ"),
+    pytest.param("gc D g0,12\nm1 D g0,12 g0,13", "gc D g0,15\nm1 D g0,13 g0,15", 6, "VDD rail", id="above-on-rail"),
+    pytest.param("gc CLK g0,4\nm1 CLK g0,3 g0,4", "gc CLK g0,6\nm1 CLK g0,3 g0,6", 8, "clear of the VSS rail",
+                 id="below-on-activ"),
+    pytest.param("gc CLK g0,4\nm1 CLK g0,3 g0,4", "gc CLK g0,1\nm1 CLK g0,1 g0,4", 8, "clear of the VSS rail",
+                 id="below-on-rail"),
+])
+def test_split_gate_errors(write_stick, old, new, line, words):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, split_with(old, new))
+    assert caught.value.line == line
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("above, below", [(12, 4), (14, 2), (12, 5)])
+def test_outer_contacts_at_their_limits_compile(write_stick, above, below):
+    text = split_with("gc D g0,12\nm1 D g0,12 g0,13", f"gc D g0,{above}\nm1 D g0,12 g0,{max(above, 13)}")
+    text = text.replace("gc CLK g0,4\nm1 CLK g0,3 g0,4", f"gc CLK g0,{below}\nm1 CLK g0,{min(below, 3)} g0,5")
+    layout = compiled(write_stick, text)
+    assert off_grid(layout) == []
+
+
+def test_split_gate_takes_a_length_for_each_row(write_stick):
+    layout = compiled(write_stick, split_with("prow X D(1.00) VDD\nnrow X CLK(0.50) VSS",
+                                              "prow X D(1.00/0.50) VDD\nnrow X CLK(0.50/0.80) VSS"))
+    found = gates(layout)
+    assert [b.width() for b in found["p"]] == [nm(0.50)]
+    assert [b.width() for b in found["n"]] == [nm(0.80)]
+    assert found["p"][0].center().x == found["n"][0].center().x
+
+
+def test_split_gate_lengths_off_a_common_centre_fail(write_stick):
+    with pytest.raises(compiler.CompileError) as caught:
+        compiled(write_stick, split_with("prow X D(1.00) VDD\nnrow X CLK(0.50) VSS",
+                                         "prow X D(1.00/0.135) VDD\nnrow X CLK(0.50/0.13) VSS"))
+    assert caught.value.line == 5
+    assert "both centre on one grid point" in str(caught.value)

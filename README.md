@@ -18,7 +18,7 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | builds every view (GDS, LEF, SPICE) and runs `signoff run signoff/alder.toml` |
-| `make test` | builds the views, runs the unit tests, then the same sign-off |
+| `make test` | builds the views, extracts the cells that the unit tests read (`signoff extract`), runs the unit tests, then the same sign-off |
 
 `make commit-views` copies the built SPICE and LEF into `spice/` and `lef/` after a change to a
 stick diagram, a schematic or a generator. The committed views are generated files. The sign-off
@@ -52,8 +52,9 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 
 | folder | content |
 |---|---|
-| `alder/` | template, rule values, stick reader and compiler, LEF writer |
+| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench reader (`follow.py`), body check of extracted netlists (`bodies.py`) |
 | `netlist/` | Hdl21 cell modules and `write_spice.py`, which writes `spice/` |
+| `benches/` | ngspice decks that `signoff` runs (`signoff sim` on the schematic while sizing) |
 | `cells/` | one stick diagram per leaf cell |
 | `spice/`, `lef/`, `verilog/` | committed views |
 | `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `pending` |
@@ -62,10 +63,11 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 
 ## Status
 
-The tap `alder_tap_1` and the end cap `alder_endcap_1` pass the sign-off's drc, lvs, pex, lef and
-abutment checks. Its original check has nothing to judge, since neither cell holds a device.
-Everything else the plan asks for is listed in `signoff/pending` with its reason, and CI prints
-that list.
+The tap `alder_tap_1`, the end cap `alder_endcap_1` and the E-TSPC flip-flop `alder_dff_1` pass
+the sign-off's drc, lvs, pex, lef and abutment checks, and the flip-flop passes original and
+logic. doc/cells.rst gives the flip-flop's circuit, its operating conditions and its bench
+results. Everything else the plan asks for is listed in `signoff/pending` with its reason, and CI
+prints that list.
 
 ## CI times
 

@@ -17,6 +17,7 @@ STICKS = {
     "alder_inv_test": CASES / "inv.stick",
     "alder_tap_1": ROOT / "cells" / "alder_tap_1.stick",
     "alder_endcap_1": ROOT / "cells" / "alder_endcap_1.stick",
+    "alder_dff_1": ROOT / "cells" / "alder_dff_1.stick",
 }
 
 

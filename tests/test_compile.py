@@ -435,3 +435,43 @@ def test_split_gate_lengths_off_a_common_centre_fail(write_stick):
                                          "prow X D(1.00/0.135) VDD\nnrow X CLK(0.50/0.13) VSS"))
     assert caught.value.line == 5
     assert "both centre on one grid point" in str(caught.value)
+
+
+# THE FLIP-FLOP'S LAYOUT
+def flip_flop():
+    return compiler.layout(sticks.read(STICKS["alder_dff_1"]))
+
+
+def test_every_gate_keeps_act_c_of_diffusion_on_both_sides():
+    layout = flip_flop()
+    activ = region(layout, tech.ACTIV)
+    channels = region(layout, tech.GATPOLY) & activ
+    reach = nm(RULES["Act.c"])
+    assert channels.count() == 8
+    for channel in channels.each():
+        g = channel.bbox()
+        for side in (db.Box(g.left - reach, g.bottom, g.left, g.top), db.Box(g.right, g.bottom, g.right + reach, g.top)):
+            assert (db.Region(side) - activ).is_empty(), g
+
+
+@pytest.mark.parametrize("layer, rule", [(tech.METAL1, "M1.b"), (tech.METAL2, "M2.b")])
+def test_wires_meet_their_via_pads_without_notches(layer, rule):
+    assert region(flip_flop(), layer).notch_check(nm(RULES[rule])).is_empty()
+
+
+def pad_around(layout, layer, x, y):
+    """Width and height of a metal within 0.145 um of a via at (x, y) in nm."""
+    window = db.Region(db.Box(x - nm(0.145), y - nm(0.145), x + nm(0.145), y + nm(0.145)))
+    b = (region(layout, layer) & window).bbox()
+    return b.width(), b.height()
+
+
+@pytest.mark.parametrize("wires, metal2", [
+    pytest.param("m2 D g0,12 t1,12\n", (nm(0.29), nm(0.20)), id="horizontal"),
+    pytest.param("m2 D g0,12 t1,12\nm2 D g0,12 g0,13\n", (nm(0.245), nm(0.29)), id="both-ways"),
+])
+def test_via_pad_turns_along_its_wire(write_stick, wires, metal2):
+    layout = compiled(write_stick, SPLIT + "via1 D g0,12\n" + wires)
+    x = (region(layout, tech.GATPOLY) & region(layout, tech.ACTIV)).bbox().center().x
+    assert pad_around(layout, tech.METAL2, x, nm(12 * tp.TRACK)) == metal2
+    assert pad_around(layout, tech.METAL1, x, nm(12 * tp.TRACK))[1] == nm(0.29)

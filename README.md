@@ -80,9 +80,10 @@ step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 44 s | 43 s | 0.72 | 3 |
-| views (`make views`) | 5.7 s | 6.0 s | 0.10 | 2 |
-| test (`make test`: unit tests and sign-off) | 30 s | 53 s | 0.88 | 32 (unit tests 2, sign-off 30) |
-| whole run | 80 s | 102 s | 1.7 | 100 |
+| set-up (`make venvs`) | 53 s | 52 s | 0.87 | 3 |
+| views (`make views`) | 6.8 s | 7.2 s | 0.12 | 2 |
+| test (`make test`: extraction, unit tests and sign-off) | 35 s | 65 s | 1.09 | 34 (extraction 2, unit tests 2, sign-off 30) |
+| whole run | 95 s | 124 s | 2.1 | 100 |
 
-In that run the sign-off's drc took 24 s and its abutment check 27 s, running side by side.
+In that run the sign-off's drc, abutment and logic checks took 30 s, 30 s and 31 s, running side
+by side. The logic check is new with alder_dff_1.

@@ -141,9 +141,10 @@ Operating conditions
   (100 MHz).
 
 signoff's logic check runs the cell on its own vectors in signoff/alder.toml, which change D only
-while CLK is high, with a step of 2 ns. With signoff's default vectors and 6 ns steps the check
-failed in 7 of 48 steps at tt and ss and 8 of 48 at ff: D rose while CLK was low and was not
-captured, and at ff Q fell to 0.43 V while CLK stayed low for three steps.
+while CLK is high, with a step of 2 ns. In a scratch clone without those vectors, ``signoff run
+signoff/alder.toml --only logic`` (signoff 1.6c) ran signoff's default vectors with 6 ns steps, and
+7 of 48 steps differed at each of tt, ss and ff. At each corner the first of them came after D rose
+while CLK was low, which the cell does not capture.
 
 Schematic bench
 ~~~~~~~~~~~~~~~

@@ -93,14 +93,14 @@ def place(cell):
     return starts, round(sites * tp.SITE_WIDTH, 3), devices
 
 
-def gate_sides(stick):
-    """{gate index: set of "above", "below" or "middle"} from the gate contacts of the routes."""
-    sides = {}
+def gate_contacts(stick):
+    """{gate index: [y of each of its gate contacts]} from the routes."""
+    found = {}
     for route in stick.routes:
         if route.layer == "gc":
             point = route.points[0]
-            sides.setdefault(point.index, set()).add(side_of(point.track * tp.TRACK))
-    return sides
+            found.setdefault(point.index, []).append(point.track * tp.TRACK)
+    return found
 
 
 def side_of(y):
@@ -118,7 +118,7 @@ def lay_devices(cell, x0):
     p, n = rows["p"], rows["n"]
     if [len(s) for s in p.segments] != [len(s) for s in n.segments]:
         cell.fail(n.line, "the prow and nrow must have the same gates and breaks, column by column")
-    sides = gate_sides(cell.stick)
+    sides = {k: {side_of(y) for y in ys} for k, ys in gate_contacts(cell.stick).items()}
     gates, diffusions, spans, x = [], [], [], x0 + tp.DEVICE_EDGE
     for p_segment, n_segment in zip(p.segments, n.segments):
         left = x
@@ -152,7 +152,7 @@ def lay_devices(cell, x0):
             gates.append((gate_x, length, p_gate, n_gate))
             contact = tech.snap(gate_x + length + gap)
             diffusions.append(contact)
-        x = contact + CONTACT / 2 + RULES["Cnt.c"]
+        x = tech.snap(contact + CONTACT / 2 + RULES["Cnt.c"])
         spans.append((left, x))
         x += RULES["Act.b"]
     return {"gates": gates, "diffusions": diffusions, "spans": spans, "end": spans[-1][1]}
@@ -330,12 +330,9 @@ def draw_gate(cell, index):
     centre = gx + length / 2
     n_low, _ = row_span("n", n_gate.w)
     _, p_high = row_span("p", p_gate.w)
-    bottom, top = n_low - RULES["Gat.c"], p_high + RULES["Gat.c"]
-    for route in cell.stick.routes:
-        point = route.points[0]
-        if route.layer == "gc" and point.index == index:
-            y = point.track * tp.TRACK
-            bottom, top = min(bottom, y), max(top, y)
+    ys = gate_contacts(cell.stick).get(index, [])
+    bottom = min([n_low - RULES["Gat.c"], *ys])
+    top = max([p_high + RULES["Gat.c"], *ys])
     if p_gate.net == n_gate.net:
         cell.add(tech.GATPOLY, box(gx, bottom, gx + length, top))
     else:

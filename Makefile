@@ -2,12 +2,12 @@
 PYTHON ?= python3.11
 VENV := build/venv
 HDL21 := build/venv-hdl21
-CELLS := alder_tap_1 alder_endcap_1 alder_dff_1
+CELLS := alder_tap_1 alder_endcap_1 alder_dff_1 alder_div3w_1 alder_div2_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/alder_site.lef
 SPICE := $(CELLS:%=build/spice/%.spice)
-EXTRACTED := build/extracted/alder_dff_1.spice
+EXTRACTED := $(addprefix build/extracted/,alder_dff_1.spice alder_div3w_1.spice alder_div2_1.spice)
 SOURCES := $(wildcard alder/*.py)
 
 .PHONY: all views extract test unit signoff venvs commit-views clean

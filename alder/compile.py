@@ -59,6 +59,7 @@ class Cell:
         self.stick = stick
         self.shapes = {}
         self.pins = []          # (layer key, net, Box)
+        self.labels = []        # (inner net, (x, y), line) of labels on Metal1
 
     def add(self, layer, shape):
         self.shapes.setdefault(layer, db.Region())
@@ -379,7 +380,9 @@ def draw_route(cell, route):
     for p in route.points:
         if p.track > top:
             cell.fail(route.line, f"track {p.track} is above the cell's top track {top}")
-    if route.layer == "gc":
+    if route.layer == "label":
+        cell.labels.append((route.net, xy[0], route.line))
+    elif route.layer == "gc":
         draw_gate_contact(cell, route, *xy[0])
     elif route.layer in ("via1", "via2"):
         x, y = xy[0]
@@ -468,6 +471,12 @@ def layout(stick):
     for layer, net, shape in cell.pins:
         top.shapes(result.layer(*PIN[layer])).insert(shape)
         top.shapes(result.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(shape.center())))
+    metal = cell.region(tech.METAL1)
+    for net, (x, y), line in cell.labels:
+        spot = db.Point(nm(x), nm(y))
+        if not metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))):
+            cell.fail(line, f"label {net} at ({x:g}, {y:g}) lies on no Metal1")
+        top.shapes(result.layer(*TEXT["m1"])).insert(db.Text(net, db.Trans(spot)))
     top.shapes(result.layer(*tech.PRBOUNDARY)).insert(box(0, 0, cell.width, tp.HEIGHT))
     return result
 

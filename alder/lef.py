@@ -73,6 +73,8 @@ def abstract(stick, gds):
             if not label.is_text():
                 continue
             net = label.text_string
+            if net in stick.nets:
+                continue
             if net not in stick.ports:
                 raise LefError(f"{stick.name}: label {net} on {name} is not a port")
             point = label.text_pos

@@ -134,6 +134,10 @@ def parse(text, path=Path("<text>")):
             stick.rows[kind] = Row(kind, row_segments(args, fail), number)
             if not any(column.kind == "devices" for column in stick.columns):
                 stick.columns.append(Column("devices", [], number))
+        elif keyword == "label":
+            if len(args) != 2:
+                fail("'label' takes a net and one point")
+            stick.routes.append(Route(keyword, args[0], [point(args[1], fail)], False, number))
         elif keyword in LAYERS + VIAS + ("gc",):
             pin = bool(args) and args[-1] == "pin"
             args = args[:-1] if pin else args
@@ -216,6 +220,8 @@ def check(stick, text):
             raise StickError(path, route.line, f"net {route.net} is not among the ports or nets")
         if route.pin and route.net not in stick.ports:
             raise StickError(path, route.line, f"pin {route.net} is not a port")
+        if route.layer == "label" and route.net not in stick.nets:
+            raise StickError(path, route.line, f"label {route.net} is not an inner net; a port is labelled by its pin")
     kinds = [column.kind for column in stick.columns]
     if "ring" in kinds and kinds.index("ring") != len(kinds) - 1:
         raise StickError(path, stick.columns[kinds.index("ring")].line, "the ring must be the last column")

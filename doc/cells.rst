@@ -57,6 +57,14 @@ Cells built
      - 10 sites
      - E-TSPC D flip-flop, rising edge, with a static output inverter. Pins D and CLK (inputs)
        and Q (output) on Metal2. Described below.
+   * - alder_div3w_1
+     - 28 sites
+     - Wired divide-by-3 of two E-TSPC flip-flops and P_WIR, with static buffers to Q1B and Q2B.
+       Pin CLK (input) and pins Q1B and Q2B (outputs) on Metal2. Described below.
+   * - alder_div2_1
+     - 16 sites
+     - Divide-by-2, an E-TSPC flip-flop whose QB feeds its data input, with a weak inverter from
+       Q that keeps QB. Pin CLK (input) and pin Q (output) on Metal2. Described below.
 
 A row is laid as end cap, tap, cells, tap and end cap, with taps at most 28 um apart. The slices
 hold no well ties of their own.
@@ -218,6 +226,151 @@ a 5 ns low phase the leakage of fast silicon at 125 C moves the held nodes acros
 thresholds. This is the case R2-4 of the design review, which the divider benches must meet, and
 signoff/pending lists it.
 
+alder_div3w_1
+-------------
+
+The wired divide-by-3 of Low Power Counter Design Using Wired Logic Circuit Technique (Section 2)
+is two E-TSPC flip-flops of the form of alder_dff_1 and one always-on pMOS, P_WIR, in place of the
+AND gate and the inverter of the conventional counter. Flip-flop 1 samples Q2B_INNER, so its
+output Q1B_INNER takes the inverse. The first stage of flip-flop 2 is pulled high by its data pMOS
+when Q2B_INNER is 0 and through P_WIR when Q1B_INNER is 1. The state (Q1b, Q2b) therefore steps
+11, 01, 00, and the unused state 10 goes to 11 at the next edge. Q1B and Q2B leave the slice
+through static buffers of two inverters, so no wire loads Q1B_INNER or Q2B_INNER. The schematic is
+netlist/alder_div3w_1.py and the layout cells/alder_div3w_1.stick.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 12 56
+
+   * - devices
+     - W (um)
+     - L (um)
+     - gate
+     - role
+   * - p1a, n1a
+     - 0.30, 0.54
+     - 0.43, 0.77
+     - Q2B_INNER, CLK
+     - first stage of flip-flop 1, node A1
+   * - p2a, n2a
+     - 1.28, 1.05
+     - 0.13, 0.41
+     - CLK, A1
+     - second stage, node B1
+   * - p3a, n3a
+     - 1.55, 0.30
+     - 0.13, 1.13
+     - B1, CLK
+     - third stage, node Q1B_INNER
+   * - pwir
+     - 0.49
+     - 0.13
+     - VSS
+     - P_WIR, from Q1B_INNER to A2
+   * - p1b, n1b
+     - 0.46, 0.30
+     - 0.43, 0.68
+     - Q2B_INNER, CLK
+     - first stage of flip-flop 2, node A2
+   * - p2b, n2b
+     - 1.90, 0.51
+     - 0.13, 0.13
+     - CLK, A2
+     - second stage, node B2
+   * - p3b, n3b
+     - 0.93, 0.59
+     - 0.13, 0.85
+     - B2, CLK
+     - third stage, node Q2B_INNER
+   * - pi1, ni1, po1, no1
+     - 1.49, 0.34, 0.80, 0.50
+     - 0.13
+     - Q1B_INNER, Q1
+     - buffer to Q1B
+   * - pi2, ni2a, ni2b, po2, no2
+     - 0.50, 0.30, 0.30, 0.80, 0.50
+     - 0.13, 0.43, 0.43, 0.13, 0.13
+     - Q2B_INNER, Q2
+     - buffer to Q2B. Its first nMOS is two gates of 0.30 um, which share the columns of p1a and p1b.
+
+The paper argues that P_WIR lets Q1b fall only to the threshold of a pMOS, which reads as a 1 at
+low supply. At 1.2 V on sg13_lv_pmos that is not so, and Q1B_INNER keeps its 1 by timing. While
+CLK is high in state 11, p3a holds Q1B_INNER up against n3a and against n1b through P_WIR. While
+CLK is low, Q1B_INNER floats and shares its charge with A2 through P_WIR. Its buffer input is
+large so that the shared level stays high. The same path works the other way in state 00: A2 is
+pulled high by p1b while CLK is low and lifts Q1B_INNER through P_WIR, so Q1B rises before the
+rising edge that starts state 11. The Verilog model (verilog/alder_div3w_1.v) follows this, and
+the seq3 bench samples the state at the end of each high phase of CLK for the same reason.
+
+The sizes came from random searches over W and L on the schematic in ngspice, first with 1 fF on
+each inner node. On its extracted netlist that sizing failed div3_sequence at ss and 1 GHz, because
+A1 and A2 charged too slowly through their data pMOS. A second search varied only W, with the
+wiring capacitance that ``signoff extract`` had given each inner node (1.3 fF on A1, 3.7 fF on B1,
+2.3 fF on Q1B_INNER, 2.7 fF on A2, 1.0 fF on B2, 3.5 fF on Q2B_INNER). The scripts of these
+searches are not kept in the repository.
+
+signoff's logic check runs the cell with a step of 2 ns from the power-up state 11, given in
+signoff/alder.toml as start values of Q1B_INNER and Q2B_INNER.
+
+alder_div2_1
+------------
+
+The divide-by-2 is an E-TSPC flip-flop whose third-stage node QB feeds its own data pMOS, so QB,
+and with it Q, toggles on each rising edge of CLK. In the divide-by-12 chain CLK comes from Q2B of
+the divide-by-3 or from Q of the divide-by-2 before it, so at a 100 MHz input the second
+divide-by-2 holds each phase for about 30 ns (design review R2-1). Three additions to the
+flip-flop keep it through long phases:
+
+- nhold, an nMOS gated by QB beside n1, holds A low while QB is 1. It never fights p1, whose gate
+  is the same QB.
+- pkeep and nkeep, a weak inverter (L 2 um) from Q back to QB, keep QB while CLK is low, when
+  stage 3 floats. Stage 3 overpowers them on each rising edge.
+- The output pMOS is two gates of 0.40 um, which share the columns of nhold and n4.
+
+Node B floats while CLK is high and has no keeper. A keeper on B was tried on the schematic, gated
+by QB or by a static copy of it, and each version broke the evaluation at the rising edge at every
+corner, so it was left out. B then limits how long a high phase may last, which signoff/pending
+records under R2-1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 58
+
+   * - devices
+     - W (um)
+     - L (um)
+     - gate
+     - role
+   * - p1, n1, nhold
+     - 0.30, 0.30, 0.30
+     - 0.45, 0.46, 0.13
+     - QB, CLK, QB
+     - first stage, node A
+   * - p2, n2
+     - 1.40, 0.46
+     - 0.20, 0.41
+     - CLK, A
+     - second stage, node B
+   * - p3, n3
+     - 0.97, 0.30
+     - 0.13, 0.50
+     - B, CLK
+     - third stage, node QB
+   * - pkeep, nkeep
+     - 0.30, 0.30
+     - 2.00
+     - Q
+     - keeper of QB
+   * - p4a, p4b, n4
+     - 0.40, 0.40, 0.50
+     - 0.13
+     - QB
+     - output inverter to Q
+
+The sizes came from random searches on the schematic in ngspice with 1 fF on A, B and QB, with
+CLK phases of 2 ns high and 1 ns low and of 30 ns at each level. The scripts are not kept in the
+repository. signoff's logic check runs the cell with a step of 2 ns from QB at VDD (Q low).
+
 Cells still to build
 --------------------
 
@@ -231,19 +384,7 @@ hold for the design of each cell.
 
    * - cell
      - requirement beyond the plan's description
-   * - alder_div3w_1
-     - Wired divide-by-3 of Low Power Counter Design Using Wired Logic Circuit Technique
-       (Section 2). Its ratioed stages are sized and run with the skewed sf and fs models at the
-       supply, temperature and VPW extremes, and at ff, 125 C, 1.32 V, VPW +0.3 V and 100 MHz,
-       as bench conditions beside the three locked corners. The standby bench reads the settled
-       supply current after the clock stops in each of the three states. If no parked clock level
-       stops the ratioed current, the cell gets a standby input that switches off the supply path
-       of its dynamic stages and clamps the inputs of its output buffers.
-   * - alder_div2_1
-     - Clocked at a third and a sixth of the input frequency, so at 100 MHz input the second
-       divide-by-2 of a channel holds its state through phases of about 30 ns. It must keep its
-       state through such phases (keepers or static storage), at every corner and at VPW +0.3 V.
    * - alder_div12x4
      - seq12 runs at 1 GHz and also at 100 MHz with VPW at +0.3 V at every corner, with the
-       skewed models and on fast silicon at 125 C as for alder_div3w_1. Its VNW port carries the
-       supply rule above.
+       skewed sf and fs models at the supply, temperature and VPW extremes, and at ff, 125 C,
+       1.32 V, VPW +0.3 V and 100 MHz. Its VNW port carries the supply rule above.

@@ -58,6 +58,9 @@ Statements
    * - via1, via2
      - ``via1 NET POINT``
      - A Via1 (Metal1 to Metal2) or Via2 (Metal2 to Metal3) with its two metal pads at one point.
+   * - label
+     - ``label NET POINT``
+     - A text with the name of an inner net on Metal1 at the point, which must lie on Metal1. An extraction of the layout alone then names the net as the schematic does, so a bench can probe it under a layout fault. alder/lef.py writes no pin for it. A port is labelled by its pin and takes no ``label``.
    * - gc
      - ``gc NET g<k>,<track>``
      - A gate contact on gate k, with its GatPoly pad, contact and Metal1 pad. Between the rows NET must be the gate's net in both rows. Above the prow it contacts the PMOS gate and below the nrow the NMOS gate, and NET must be the net of that row's gate.

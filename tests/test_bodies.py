@@ -65,10 +65,15 @@ def test_main_exit_codes(tmp_path, capsys):
     assert bodies.main(["bodies", str(tmp_path / "absent.spice")]) == 1
 
 
-# DESIGN REVIEW DR-12: the extracted flip-flop, tapless, has its bodies on the bias nets
-def test_extracted_flip_flop_bodies_on_vpw_and_vnw():
-    path = ROOT / "build" / "extracted" / "alder_dff_1.spice"
+# DESIGN REVIEW DR-12: the extracted slices, tapless, have their bodies on the bias nets
+@pytest.mark.parametrize("cell, nmos, pmos", [
+    ("alder_dff_1", 4, 4),
+    ("alder_div3w_1", 11, 11),      # P_WIR and both fingers of the Q2 inverter's nMOS included
+    ("alder_div2_1", 6, 6),         # the output pMOS in two fingers
+])
+def test_extracted_slice_bodies_on_vpw_and_vnw(cell, nmos, pmos):
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert path.is_file(), "run `make extract` (signoff extract) before the unit tests"
     found = bodies.devices(path)
-    assert sorted(model for _, _, model in found) == ["sg13_lv_nmos"] * 4 + ["sg13_lv_pmos"] * 4
+    assert sorted(model for _, _, model in found) == ["sg13_lv_nmos"] * nmos + ["sg13_lv_pmos"] * pmos
     assert bodies.wrong_bodies(path) == []

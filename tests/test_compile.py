@@ -475,3 +475,40 @@ def test_via_pad_turns_along_its_wire(write_stick, wires, metal2):
     x = (region(layout, tech.GATPOLY) & region(layout, tech.ACTIV)).bbox().center().x
     assert pad_around(layout, tech.METAL2, x, nm(12 * tp.TRACK)) == metal2
     assert pad_around(layout, tech.METAL1, x, nm(12 * tp.TRACK))[1] == nm(0.29)
+
+
+# LABELS OF INNER NETS
+def inner_output(label):
+    """The test inverter with Y as an inner net, labelled by the given statement."""
+    text = inverter_with("ports A:in Y:out VDD VSS VPW VNW", "ports A:in VDD VSS VPW VNW\nnets Y")
+    return text.replace("m2 Y t2,6 t2,10 pin", "m2 Y t2,6 t2,10\n" + label)
+
+
+def test_inner_net_label_is_text_on_metal1(write_stick):
+    layout = compiled(write_stick, inner_output("label Y d1,6"))
+    found = [entry for entry in labels(layout, tech.METAL1_TEXT) if entry[0] == "Y"]
+    assert len(found) == 1
+    _, x, y = found[0]
+    assert y == nm(6 * tp.TRACK)
+    metal = region(layout, tech.METAL1)
+    assert metal.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1
+
+
+def test_inner_net_label_off_metal1_fails(write_stick):
+    text = inner_output("label Y t1,12")
+    with pytest.raises(sticks.StickError) as caught:
+        compiled(write_stick, text)
+    line = text.splitlines().index("label Y t1,12") + 1
+    assert caught.value.line == line
+    assert "lies on no Metal1" in str(caught.value)
+
+
+def test_lef_leaves_inner_net_label_out(write_stick, tmp_path):
+    from alder import lef
+    source = write_stick(inner_output("label Y d1,6"))
+    gds = tmp_path / "inner.gds"
+    compiler.compile_file(source, gds)
+    target = tmp_path / "inner.lef"
+    assert lef.main(["alder.lef", str(source), str(gds), str(target)]) == 0
+    text = target.read_text()
+    assert "PIN A" in text and "PIN Y" not in text

@@ -30,6 +30,9 @@ def assert_line(error, line, words):
 # GARBLED LINES
 @pytest.mark.parametrize("text, line, words", [
     pytest.param(HEAD + ROWS + "frobnicate A\n", 5, "unknown statement", id="unknown-statement"),
+    pytest.param(HEAD + ROWS + "label Y d1,6\n", 5, "not an inner net", id="label-on-a-port"),
+    pytest.param(HEAD + ROWS + "label M d1,6\n", 5, "not among the ports or nets", id="label-undeclared"),
+    pytest.param(HEAD + "nets M\n" + ROWS + "label M d1,6 d1,7\n", 6, "takes a net and one point", id="label-two-points"),
     pytest.param(HEAD + "prow VDD A(1.00 Y\n", 3, "neither a net nor a gate", id="gate-without-bracket"),
     pytest.param(HEAD + "prow VDD A(1.00) Y Y\n", 3, "must follow a gate", id="two-diffusions"),
     pytest.param(HEAD + "prow VDD A(1.00)\n", 3, "ends in diffusion", id="row-ends-in-gate"),

@@ -1,0 +1,40 @@
+import hdl21 as h
+from hdl21.prefix import µ
+
+
+def nmos(w, l):
+    return h.Mos(tp=h.MosType.NMOS, family=h.MosFamily.CORE, w=w * µ, l=l * µ)
+
+
+def pmos(w, l):
+    return h.Mos(tp=h.MosType.PMOS, family=h.MosFamily.CORE, w=w * µ, l=l * µ)
+
+
+@h.module
+class alder_div2_1:
+    """Divide-by-2: E-TSPC flip-flop with QB fed back to its data input, QB kept by a weak inverter from Q."""
+
+    CLK, Q, VDD, VSS, VPW, VNW = h.Ports(6)
+    A, B, QB = h.Signals(3)
+
+    # FIRST STAGE, A, WITH AN NMOS THAT HOLDS A LOW WHILE QB IS HIGH
+    p1 = pmos(0.30, 0.45)(d=A, g=QB, s=VDD, b=VNW)
+    n1 = nmos(0.30, 0.46)(d=A, g=CLK, s=VSS, b=VPW)
+    nhold = nmos(0.30, 0.13)(d=A, g=QB, s=VSS, b=VPW)
+
+    # SECOND STAGE, B
+    p2 = pmos(1.40, 0.20)(d=B, g=CLK, s=VDD, b=VNW)
+    n2 = nmos(0.46, 0.41)(d=B, g=A, s=VSS, b=VPW)
+
+    # THIRD STAGE, QB
+    p3 = pmos(0.97, 0.13)(d=QB, g=B, s=VDD, b=VNW)
+    n3 = nmos(0.30, 0.50)(d=QB, g=CLK, s=VSS, b=VPW)
+
+    # WEAK INVERTER FROM Q THAT KEEPS QB THROUGH A LONG PHASE
+    pkeep = pmos(0.30, 2.00)(d=QB, g=Q, s=VDD, b=VNW)
+    nkeep = nmos(0.30, 2.00)(d=QB, g=Q, s=VSS, b=VPW)
+
+    # OUTPUT INVERTER, ITS PMOS IN TWO GATES
+    p4a = pmos(0.40, 0.13)(d=Q, g=QB, s=VDD, b=VNW)
+    p4b = pmos(0.40, 0.13)(d=Q, g=QB, s=VDD, b=VNW)
+    n4 = nmos(0.50, 0.13)(d=Q, g=QB, s=VSS, b=VPW)

@@ -312,6 +312,47 @@ searches are not kept in the repository.
 signoff's logic check runs the cell with a step of 2 ns from the power-up state 11, given in
 signoff/alder.toml as start values of Q1B_INNER and Q2B_INNER.
 
+Sequence bench
+~~~~~~~~~~~~~~
+
+benches/seq3.sp clocks the extracted divide-by-3 at fin with 20 ps edges, with VPW from the
+parameter vpw, and loads Q2B with an alder_div2_1 as in the macro, where Q2B clocks the first
+divide-by-2. Q1B is no port of the macro and stays open. The deck runs 32 cycles and judges
+cycles 1 to 30. It samples Q1B and Q2B at the first simulated point after the midpoint of each
+falling edge of CLK, the end of the high phase, and prints sequence_ok (1 when the states step 11,
+01, 00 in turn) and q1b_high_min (the least level of Q1B_INNER in each state-11 cycle, from a
+quarter period after its rising edge to the next rising edge, as a share of VDD). When no cycle
+holds state 11 it prints no q1b_high_min.
+
+alder/seqraw.py runs after each run of the deck (the bench's post in signoff/alder.toml). It reads
+the raw file that the deck writes and works out both figures again: the state of each cycle by
+counting the crossings of VDD/2 by Q1B and Q2B before the same sample time, with one crossing
+at most between samples, and the least level from the raw points. It fails the run when the
+figures disagree (sequence_ok exactly, q1b_high_min within 0.01).
+
+The specification rows judge the bench at 1 GHz with VPW -0.6, 0 and +0.3 V (div3_sequence), at
+ss with 0.9 V and 250 MHz (div3_sequence_low_supply) and at 100 MHz (div3_sequence_slow_clock).
+At ss, 1 GHz and VPW -0.6 V the sequence reads wrong, because Q2B crosses VDD/2 557 to 561 ps
+after the rising edge, after the end of the 480 ps high phase where the bench samples. The
+counter itself steps on, and signoff/pending lists the point.
+
+Three more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
+
+- seq3 at 50 MHz holds each level of CLK for 10 ns (``signoff sim signoff/alder.toml seq3
+  --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``). sequence_ok was 1 at each VPW, with
+  q1b_high_min 0.870, 0.859 and 0.851. The paper's topology keeps Q1b through the long phase, so
+  the static-fed variant alder_div3s_1 is not drawn.
+- At ff, 125 C, 1.32 V, VPW +0.3 V and 100 MHz (``--corner ff --at temp=125 --at fin=1e8 --at
+  vpw=0.3``) sequence_ok was 1 and q1b_high_min 0.870.
+- The fault pwir_wire of signoff/alder.toml replaces P_WIR by a wire in the stick diagram and the
+  schematic (tests/faults/pwir_wire.patch). In signoff's fault run the sequence survived at ss,
+  0.9 V and 250 MHz, with sequence_ok 1 and q1b_high_min 0.843 at VPW 0 V and 0.836 at +0.3 V.
+  The row div3_sequence_low_supply therefore does not catch the fault, and signoff/pending lists
+  it as a miss.
+
+The runs with the skewed sf and fs models (design review R2-3) are not done on the extracted
+netlist.
+
 alder_div2_1
 ------------
 

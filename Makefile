@@ -40,7 +40,7 @@ build/lef/alder_site.lef: $(SOURCES) $(VENV)/ready
 	$(VENV)/bin/python -m alder.lef --site $@
 
 # SCHEMATICS
-build/spice/%.spice: netlist/%.py netlist/write_spice.py $(HDL21)/ready
+build/spice/%.spice: netlist/%.py netlist/devices.py netlist/write_spice.py $(HDL21)/ready
 	$(HDL21)/bin/python -m netlist.write_spice build/spice $*
 
 # EXTRACTION

@@ -53,7 +53,7 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 | folder | content |
 |---|---|
 | `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, and `seqraw.py`, which works out the seq3 figures again from the raw waveform), body check of extracted netlists (`bodies.py`) |
-| `netlist/` | Hdl21 cell modules and `write_spice.py`, which writes `spice/` |
+| `netlist/` | Hdl21 cell modules, the device helpers they share (`devices.py`) and `write_spice.py`, which writes `spice/` |
 | `benches/` | ngspice decks that `signoff` runs (`signoff sim` on the schematic while sizing) |
 | `cells/` | one stick diagram per leaf cell |
 | `spice/`, `lef/`, `verilog/` | committed views |

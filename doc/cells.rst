@@ -62,9 +62,9 @@ Cells built
      - Wired divide-by-3 of two E-TSPC flip-flops and P_WIR, with static buffers to Q1B and Q2B.
        Pin CLK (input) and pins Q1B and Q2B (outputs) on Metal2. Described below.
    * - alder_div2_1
-     - 16 sites
-     - Divide-by-2, an E-TSPC flip-flop whose QB feeds its data input, with a weak inverter from
-       Q that keeps QB. Pin CLK (input) and pin Q (output) on Metal2. Described below.
+     - 20 sites
+     - Divide-by-2, an E-TSPC flip-flop whose QB feeds its data input, with keepers on B and QB.
+       Pin CLK (input) and pin Q (output) on Metal2. Described below.
 
 A row is laid as end cap, tap, cells, tap and end cap, with taps at most 28 um apart. The slices
 hold no well ties of their own.
@@ -278,7 +278,7 @@ netlist/alder_div3w_1.py and the layout cells/alder_div3w_1.stick.
      - CLK, A2
      - second stage, node B2
    * - p3b, n3b
-     - 0.93, 0.59
+     - 1.50, 0.70
      - 0.13, 0.85
      - B2, CLK
      - third stage, node Q2B_INNER
@@ -288,7 +288,7 @@ netlist/alder_div3w_1.py and the layout cells/alder_div3w_1.stick.
      - Q1B_INNER, Q1
      - buffer to Q1B
    * - pi2, ni2a, ni2b, po2, no2
-     - 0.50, 0.30, 0.30, 0.80, 0.50
+     - 1.00, 0.45, 0.45, 1.60, 1.00
      - 0.13, 0.43, 0.43, 0.13, 0.13
      - Q2B_INNER, Q2
      - buffer to Q2B. Its first nMOS is two gates of 0.30 um, which share the columns of p1a and p1b.
@@ -307,7 +307,14 @@ each inner node. On its extracted netlist that sizing failed div3_sequence at ss
 A1 and A2 charged too slowly through their data pMOS. A second search varied only W, with the
 wiring capacitance that ``signoff extract`` had given each inner node (1.3 fF on A1, 3.7 fF on B1,
 2.3 fF on Q1B_INNER, 2.7 fF on A2, 1.0 fF on B2, 3.5 fF on Q2B_INNER). The scripts of these
-searches are not kept in the repository.
+searches are not kept in the repository. On the extracted netlist that sizing still read the
+sequence wrong at ss, 1 GHz and VPW -0.6 V, because Q2B crossed VDD/2 557 to 561 ps after the
+rising edge, after the sample at the end of the high phase (500 ps). The buffer to Q2B was then
+widened, n3b and p3b with it, and Q2 was moved from Metal3 track 6, beside CLK, to track 3, beside
+the static VPW strip. A wider n3b alone lowered Q2B_INNER during the high phase with the fs models
+at 1.08 V and -40 C, where p3b fights n3b, so p3b grew to 1.50 um with its gate contact one track
+higher. Q2B now crosses 387 to 462 ps after the rising edge at ss, 1 GHz and VPW -0.6 V (an ngspice
+run of the deck that ``signoff sim`` wrote at that point, with Q2B_INNER and Q2 written as well).
 
 signoff's logic check runs the cell with a step of 2 ns from the power-up state 11, given in
 signoff/alder.toml as start values of Q1B_INNER and Q2B_INNER.
@@ -331,27 +338,30 @@ at most between samples, and the least level from the raw points. It fails the r
 figures disagree (sequence_ok exactly, q1b_high_min within 0.01).
 
 The specification rows judge the bench at 1 GHz with VPW -0.6, 0 and +0.3 V (div3_sequence), at
-ss with 0.9 V and 250 MHz (div3_sequence_low_supply) and at 100 MHz (div3_sequence_slow_clock).
-At ss, 1 GHz and VPW -0.6 V the sequence reads wrong, because Q2B crosses VDD/2 557 to 561 ps
-after the rising edge, after the end of the 480 ps high phase where the bench samples. The
-counter itself steps on, and signoff/pending lists the point.
+ss with 0.9 V and 250 MHz (div3_sequence_low_supply) and at 100 MHz with VPW 0 and +0.3 V
+(div3_sequence_slow_clock). In ``signoff run signoff/alder.toml`` with signoff 1.6c on 2026-12-20,
+on the sizes above, sequence_ok was 1 at all 17 points. The stretch row div3_q1b_margin (at least
+0.8 at 1 GHz) read 0.857 at tt, 0.845 at ss and 0.864 at ff, the least over the three VPW values.
 
 Three more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
 
 - seq3 at 50 MHz holds each level of CLK for 10 ns (``signoff sim signoff/alder.toml seq3
   --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``). sequence_ok was 1 at each VPW, with
-  q1b_high_min 0.870, 0.859 and 0.851. The paper's topology keeps Q1b through the long phase, so
+  q1b_high_min 0.872, 0.861 and 0.853. The paper's topology keeps Q1b through the long phase, so
   the static-fed variant alder_div3s_1 is not drawn.
 - At ff, 125 C, 1.32 V, VPW +0.3 V and 100 MHz (``--corner ff --at temp=125 --at fin=1e8 --at
-  vpw=0.3``) sequence_ok was 1 and q1b_high_min 0.870.
+  vpw=0.3``) sequence_ok was 1 and q1b_high_min 0.868.
 - The fault pwir_wire of signoff/alder.toml replaces P_WIR by a wire in the stick diagram and the
   schematic (tests/faults/pwir_wire.patch). In signoff's fault run the sequence survived at ss,
-  0.9 V and 250 MHz, with sequence_ok 1 and q1b_high_min 0.843 at VPW 0 V and 0.836 at +0.3 V.
+  0.9 V and 250 MHz, with sequence_ok 1 and q1b_high_min 0.846 at VPW 0 V and 0.839 at +0.3 V.
   The row div3_sequence_low_supply therefore does not catch the fault, and signoff/pending lists
   it as a miss.
 
-The runs with the skewed sf and fs models (design review R2-3) are not done on the extracted
-netlist.
+signoff/skew.toml adds the kit's skewed models as corners for bench runs by hand (design review
+R2-3): sf and fs, each at 1.08 V and 1.32 V and at -40 C and 125 C. ``signoff sim
+signoff/skew.toml seq3 --corner C --at vpw=-0.6,0.3 --at fin=1e9,1e8`` at each of the eight corners
+gave sequence_ok 1 at all 32 points. The least q1b_high_min was 0.774, with fs at 1.08 V, -40 C and
+VPW +0.3 V, and every other point stayed above 0.83.
 
 alder_div2_1
 ------------
@@ -364,18 +374,19 @@ flip-flop keep it through long phases:
 
 - nhold, an nMOS gated by QB beside n1, holds A low while QB is 1. It never fights p1, whose gate
   is the same QB.
+- pkeepa and pkeepb, two pMOS in series from VDD to B, gated by A and by QB, keep B high through
+  a high phase of CLK in which B was not discharged. At the rising edge that discharges B, A is
+  high, so the pair is off and does not fight n2. After that edge QB is high, so the pair stays
+  off while n1 pulls A low.
 - pkeep and nkeep, a weak inverter (L 2 um) from Q back to QB, keep QB while CLK is low, when
   stage 3 floats. Stage 3 overpowers them on each rising edge.
-- The output pMOS is two gates of 0.40 um, which share the columns of nhold and n4.
 
-Node B floats while CLK is high and has no keeper. A keeper on B was tried on the schematic, gated
-by QB or by a static copy of it, and each version broke the evaluation at the rising edge at every
-corner, so it was left out. B then limits how long a high phase may last, which signoff/pending
-records under R2-1.
+A keeper on B gated by QB alone, or by a static copy of QB, fought n2 at every rising edge that
+discharges B, and broke the count at every corner on the schematic, so the pair also takes A.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 10 10 58
+   :widths: 14 12 12 10 52
 
    * - devices
      - W (um)
@@ -384,14 +395,19 @@ records under R2-1.
      - role
    * - p1, n1, nhold
      - 0.30, 0.30, 0.30
-     - 0.45, 0.46, 0.13
+     - 0.45, 0.46, 0.50
      - QB, CLK, QB
      - first stage, node A
    * - p2, n2
-     - 1.40, 0.46
+     - 1.40, 0.60
      - 0.20, 0.41
      - CLK, A
      - second stage, node B
+   * - pkeepa, pkeepb
+     - 0.30, 0.30
+     - 0.50
+     - A, QB
+     - keeper of B, in series through node KEEP
    * - p3, n3
      - 0.97, 0.30
      - 0.13, 0.50
@@ -402,15 +418,32 @@ records under R2-1.
      - 2.00
      - Q
      - keeper of QB
-   * - p4a, p4b, n4
-     - 0.40, 0.40, 0.50
+   * - p4, n4a, n4b
+     - 0.80, 0.30, 0.30
      - 0.13
      - QB
-     - output inverter to Q
+     - output inverter to Q. Its nMOS is two gates, one of which shares a column with pkeepa.
 
 The sizes came from random searches on the schematic in ngspice with 1 fF on A, B and QB, with
-CLK phases of 2 ns high and 1 ns low and of 30 ns at each level. The scripts are not kept in the
-repository. signoff's logic check runs the cell with a step of 2 ns from QB at VDD (Q low).
+CLK phases of 2 ns high and 1 ns low and of 30 ns at each level, at tt, ss, ff, ff at 125 C and
+with the sf and fs models. The scripts are not kept in the repository. signoff's logic check runs
+the cell with a step of 2 ns from QB at VDD (Q low).
+
+Hold bench
+~~~~~~~~~~
+
+benches/div2_hold.sp clocks the extracted divide-by-2 at fin with 50 ps edges and each level of CLK
+held for half a period, and loads Q with a second alder_div2_1 as in the macro. alder/toggles.py
+reads the raw waveform and prints q_toggles_ok (1 when Q crosses VDD/2 exactly once between each
+pair of rising CLK edges over periods 1 to 10) and q_toggles (the crossings counted). No
+specification row names the bench, so it is run with ``signoff sim``.
+
+With signoff 1.6c on 2026-12-20, ``signoff sim signoff/alder.toml div2_hold --corner C --at
+fin=1.6667e7,3.333e8 --at vpw=-0.6,0.3`` at tt, ss and ff, the same at ff with ``--at temp=125``,
+and ``signoff sim signoff/skew.toml div2_hold`` with the same points at the eight skewed corners
+gave q_toggles_ok 1 and q_toggles 10 at all 48 points. At 16.7 MHz each level of CLK lasts 30 ns,
+as for the second divide-by-2 at a 100 MHz input, and at 333 MHz 1.5 ns, as for the first one at
+1 GHz. Ten toggles over ten judged periods is the count that a divide-by-2 must give.
 
 Cells still to build
 --------------------

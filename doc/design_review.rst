@@ -35,7 +35,7 @@ Findings of the design review
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
      - Specification rows at 100 MHz with forward bias at every corner, a standby bench with the clock parked under reverse bias, step_ns on dynamic cells, and a static-fed variant (alder_div3s_1) if the paper's topology loses Q1b. The architecture plan, section The wired divide-by-3.
      - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 9 (the standby bench).
-     - Closed for step 3, open until step 9 (standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.870, 0.859 and 0.851; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists.
+     - Closed for step 3, open until step 9 (standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists.
    * - DR-4
      - major
      - With a guard band of 2.2 um, a kit cell abutting the macro puts its NWell 1.96 um (side) or 1.81 um (top) from our nBuLay, against NBL.d of 2.2 um. Two mirrored kit rows generate nBuLay 2.96 um from ours, against NBL.c of 3.2 um. The default macro halo of 40 um hides both.
@@ -88,7 +88,7 @@ Findings of the design review
      - none
      - A slice without well ties was expected to fail LVS with floating bodies.
      - None, because a trial refuted the case. A tapless inverter between a tap and an end cap passed drc, lvs and abutment, and ``signoff extract`` gave its bodies on VPW and VNW.
-     - The tap, the end cap, alder_dff_1, alder_div3w_1 and alder_div2_1 pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. The three slices hold no well tie. tests/test_bodies.py reads build/extracted/CELL.spice of each slice, which ``signoff extract`` writes in ``make extract`` before the unit tests, and asserts that every sg13_lv_nmos has its body on VPW and every sg13_lv_pmos on VNW (8, 22 and 12 devices) (alder/bodies.py, with its own cases for a body on another net, a device line without four nodes and a missing netlist). In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, because its NWell over nBuLay was too narrow for Magic (see Review after the first cells). With the well overhang the three-site inverter matched in the trial T-1 below, with the same bodies. signoff/pending keeps the narrow-cell row until a library cell of three or four sites passes.
+     - The tap, the end cap, alder_dff_1, alder_div3w_1 and alder_div2_1 pass signoff's drc, lvs, pex, lef and abutment in ``signoff run signoff/alder.toml``. The three slices hold no well tie. tests/test_bodies.py reads build/extracted/CELL.spice of each slice, which ``signoff extract`` writes in ``make extract`` before the unit tests, and asserts that every sg13_lv_nmos has its body on VPW and every sg13_lv_pmos on VNW (8, 22 and 14 devices) (alder/bodies.py, with its own cases for a body on another net, a device line without four nodes and a missing netlist). In a scratch copy of the repository, the compiled test inverter (tests/cases/inv.stick) at five sites passed drc, lvs and abutment, and ``signoff extract`` gave its NMOS body on VPW and its PMOS body on VNW. At three sites its PMOS was read as a pnpMPA, because its NWell over nBuLay was too narrow for Magic (see Review after the first cells). With the well overhang the three-site inverter matched in the trial T-1 below, with the same bodies. signoff/pending keeps the narrow-cell row until a library cell of three or four sites passes.
      - Closed for alder_dff_1, alder_div3w_1 and alder_div2_1 by the test on their extracted netlists. Each later cell with devices gets the same test.
    * - DR-13
      - note
@@ -115,7 +115,7 @@ A later reading of the plan and the specification found five more cases. Nothing
      - At 100 MHz input the second divide-by-2 of a channel runs at one sixth of the input rate, so it must hold its dynamic nodes for about 30 ns. That is six times longer than any specification row tests.
      - alder_div2_1 keeps its state through such phases, with keepers or static storage. seq12 also runs at 100 MHz with VPW at +0.3 V at every corner.
      - Step 3 (alder_div2_1) and step 7 (seq12).
-     - Open. alder_div2_1 keeps QB with a weak inverter from Q and holds A low while QB is 1, but node B has no keeper, because each keeper tried on B broke the rising edge. No bench of the repository runs the cell with 30 ns phases before seq12. Listed in signoff/pending.
+     - Open for seq12. alder_div2_1 holds A low while QB is 1, keeps B with two pMOS in series gated by A and QB, and keeps QB with a weak inverter from Q. benches/div2_hold.sp gave q_toggles_ok 1 with 30 ns at each clock level at tt, ss, ff, ff at 125 C and the eight skewed corners of signoff/skew.toml, with VPW -0.6 and +0.3 V, on the extracted netlist (doc/cells.rst gives the commands). Listed in signoff/pending.
    * - R2-2
      - No parked clock level removes the ratioed current of the wired divide-by-3 in every state. Whichever level the clock is parked at, some state of the counter leaves a ratioed stage conducting.
      - The standby bench measures the settled current after stopping in each of the three states. The cell needs a standby input that switches off the supply path of the dynamic stages and clamps the inputs of the output buffers, or the standby row stays open.
@@ -125,12 +125,12 @@ A later reading of the plan and the specification found five more cases. Nothing
      - The ratioed stages are sized only at tt, ss and ff, where NMOS and PMOS move together. A ratioed stage is most at risk when they move apart.
      - seq3 and seq12 also run with the kit's skewed models (sf and fs) at the extremes of supply, temperature and VPW, as bench conditions.
      - Step 3 (seq3) and step 7 (seq12).
-     - Open. seq3 has not been run with the sf and fs models on the extracted netlist, because signoff's corners are the locked tt, ss and ff. Listed in signoff/pending.
+     - Open for seq12. signoff/skew.toml adds sf and fs at 1.08 and 1.32 V and at -40 and 125 C as corners for ``signoff sim``. seq3 gave sequence_ok 1 at all 32 points (VPW -0.6 and +0.3 V, 1 GHz and 100 MHz) on the extracted netlist. Listed in signoff/pending.
    * - R2-4
      - The lowest input frequency is never tested on fast silicon when hot, where leakage drains the dynamic nodes fastest. The ff corner runs at -40 C.
      - seq3 and seq12 also run at ff, 125 C, 1.32 V, VPW at +0.3 V and 100 MHz, and the dynamic nodes are sized for this point.
      - Step 3 (seq3) and step 7 (seq12).
-     - Open for seq12. seq3 gave sequence_ok 1 and q1b_high_min 0.870 at this point on the extracted netlist (``signoff sim signoff/alder.toml seq3 --corner ff --at temp=125 --at fin=1e8 --at vpw=0.3``, signoff 1.6c, 2026-12-20). alder_dff_1 misses it. Listed in signoff/pending.
+     - Open for seq12. seq3 gave sequence_ok 1 and q1b_high_min 0.868 at this point on the extracted netlist (``signoff sim signoff/alder.toml seq3 --corner ff --at temp=125 --at fin=1e8 --at vpw=0.3``, signoff 1.6c, 2026-12-20). alder_dff_1 misses it. Listed in signoff/pending.
    * - R2-5
      - The plan's only limit on VNW was that it stay at or above VPW and VSS. That allows VNW below VDD at power-up, which forward-biases the source junction of every PMOS.
      - VNW must stay at or above VDD, VPW and VSS at all times, power-up and power-down included.

@@ -44,12 +44,12 @@ MACRO alder_div3w_1
     PORT
       LAYER Metal1 ;
         RECT 0 6.5 13.44 6.94 ;
-        RECT 1.04 3.79 1.2 6.5 ;
+        RECT 1.04 3.7 1.2 6.5 ;
         RECT 3.51 3.69 3.67 6.5 ;
         RECT 7.4 3.805 7.56 6.5 ;
-        RECT 9.14 3.835 9.3 6.5 ;
+        RECT 9.14 3.78 9.3 6.5 ;
         RECT 11.11 3.77 11.27 6.5 ;
-        RECT 12.35 3.77 12.51 6.5 ;
+        RECT 12.35 3.83 12.51 6.5 ;
     END
   END VDD
   PIN VSS
@@ -60,13 +60,13 @@ MACRO alder_div3w_1
       LAYER Metal1 ;
         RECT 0 -0.22 13.44 0.22 ;
         RECT 1.04 0.22 1.2 2.83 ;
-        RECT 3.51 0.22 3.67 2.95 ;
+        RECT 3.51 0.22 3.67 2.875 ;
         RECT 5.865 2.375 6.075 2.665 ;
         RECT 5.89 0.22 6.05 2.375 ;
         RECT 5.89 2.665 6.05 2.95 ;
         RECT 9.14 0.22 9.3 2.845 ;
         RECT 11.11 0.22 11.27 2.93 ;
-        RECT 12.35 0.22 12.51 2.85 ;
+        RECT 12.35 0.22 12.51 2.94 ;
     END
   END VSS
   PIN VPW
@@ -98,12 +98,13 @@ MACRO alder_div3w_1
       RECT 0.625 5.36 0.825 5.735 ;
       RECT 0.645 1.55 0.805 1.58 ;
       RECT 1.59 1.955 1.8 2.245 ;
-      RECT 1.59 4.475 1.8 4.765 ;
+      RECT 1.59 4.895 1.8 5.185 ;
       RECT 1.595 1.58 1.795 1.955 ;
-      RECT 1.595 4.765 1.795 5.14 ;
+      RECT 1.595 5.185 1.795 5.56 ;
       RECT 2.165 4.055 2.375 4.345 ;
       RECT 2.17 2.42 2.37 3.26 ;
       RECT 2.17 3.68 2.37 4.055 ;
+      RECT 2.19 4.345 2.35 4.64 ;
       RECT 2.675 2.375 2.885 2.665 ;
       RECT 2.68 2.665 2.88 3.04 ;
       RECT 2.68 3.26 2.88 3.88 ;
@@ -139,13 +140,16 @@ MACRO alder_div3w_1
       RECT 7.375 3.215 7.585 3.505 ;
       RECT 7.38 2.84 7.58 3.215 ;
       RECT 7.4 2.69 7.56 2.84 ;
-      RECT 7.885 4.055 8.095 4.345 ;
-      RECT 7.89 2.42 8.09 4.055 ;
-      RECT 7.91 4.345 8.07 4.435 ;
+      RECT 7.885 4.055 7.91 4.345 ;
+      RECT 7.89 2.42 7.91 4.055 ;
+      RECT 7.91 2.32 8.07 5.06 ;
+      RECT 8.07 2.42 8.09 4.055 ;
+      RECT 8.07 4.055 8.095 4.345 ;
       RECT 8.5 1.955 8.71 2.245 ;
-      RECT 8.5 4.895 8.71 5.185 ;
+      RECT 8.5 5.315 8.71 5.605 ;
       RECT 8.505 1.58 8.705 1.955 ;
-      RECT 8.505 5.185 8.705 5.56 ;
+      RECT 8.505 5.605 8.705 5.98 ;
+      RECT 8.525 1.55 8.685 1.58 ;
       RECT 9.48 1.535 9.69 1.825 ;
       RECT 9.48 5.735 9.69 6.025 ;
       RECT 9.485 1.16 9.685 1.535 ;
@@ -172,18 +176,19 @@ MACRO alder_div3w_1
       RECT 12.765 3.26 13.06 3.46 ;
       RECT 12.835 2.375 13.045 2.665 ;
       RECT 12.835 4.055 13.045 4.345 ;
-      RECT 12.86 2.665 13.02 2.85 ;
-      RECT 12.86 3.77 13.02 4.055 ;
-      RECT 12.86 4.345 13.02 4.37 ;
+      RECT 12.86 2 13.02 2.375 ;
+      RECT 12.86 2.665 13.02 2.94 ;
+      RECT 12.86 3.83 13.02 4.055 ;
+      RECT 12.86 4.345 13.02 5.11 ;
     LAYER Metal2 ;
       RECT 0.23 3.68 0.43 4.765 ;
       RECT 0.58 5.78 1.54 5.98 ;
       RECT 1.595 1.16 1.795 2.245 ;
-      RECT 1.595 3.68 1.795 4.765 ;
-      RECT 2.17 2.375 2.37 4.345 ;
-      RECT 2.68 1.58 2.88 2.665 ;
+      RECT 1.595 3.68 1.795 5.185 ;
+      RECT 2.17 1.115 2.37 4.345 ;
+      RECT 2.68 1.115 2.88 2.665 ;
       RECT 3.26 3.215 3.46 4.345 ;
-      RECT 4.3 1.58 4.5 2.665 ;
+      RECT 4.3 1.115 4.5 2.665 ;
       RECT 4.81 2.795 5.01 3.88 ;
       RECT 5.34 1.16 5.54 2.245 ;
       RECT 5.87 2.375 6.07 4.765 ;
@@ -191,20 +196,21 @@ MACRO alder_div3w_1
       RECT 6.625 4.475 6.825 5.605 ;
       RECT 7.38 3.215 7.58 4.3 ;
       RECT 7.89 4.055 8.09 5.14 ;
-      RECT 8.46 4.94 10.095 5.14 ;
       RECT 8.505 1.16 8.705 2.245 ;
+      RECT 8.505 4.94 8.705 5.605 ;
+      RECT 8.705 4.94 10.095 5.14 ;
       RECT 9.44 5.78 10.66 5.98 ;
       RECT 9.485 1.535 9.685 3.085 ;
       RECT 10.68 2 11.82 2.2 ;
       RECT 11.455 3.215 11.655 5.605 ;
       RECT 11.82 2 12.02 2.665 ;
-      RECT 12.38 2.375 12.58 3.505 ;
+      RECT 12.38 1.115 12.58 3.505 ;
     LAYER Metal3 ;
       RECT 0.185 4.52 6.87 4.72 ;
       RECT 0.58 5.78 9.73 5.98 ;
       RECT 1.55 2 8.75 2.2 ;
       RECT 1.55 4.1 8.135 4.3 ;
-      RECT 2.125 2.42 12.625 2.62 ;
+      RECT 2.125 1.16 12.625 1.36 ;
       RECT 4.765 2.84 9.73 3.04 ;
       RECT 7.335 3.26 11.7 3.46 ;
   END

@@ -26,8 +26,8 @@ class alder_div3w_1:
     n1b = nmos(0.30, 0.68)(d=A2, g=CLK, s=VSS, b=VPW)
     p2b = pmos(1.90, 0.13)(d=B2, g=CLK, s=VDD, b=VNW)
     n2b = nmos(0.51, 0.13)(d=B2, g=A2, s=VSS, b=VPW)
-    p3b = pmos(0.93, 0.13)(d=Q2B_INNER, g=B2, s=VDD, b=VNW)
-    n3b = nmos(0.59, 0.85)(d=Q2B_INNER, g=CLK, s=VSS, b=VPW)
+    p3b = pmos(1.50, 0.13)(d=Q2B_INNER, g=B2, s=VDD, b=VNW)
+    n3b = nmos(0.70, 0.85)(d=Q2B_INNER, g=CLK, s=VSS, b=VPW)
 
     # BUFFER TO Q1B
     pi1 = pmos(1.49, 0.13)(d=Q1, g=Q1B_INNER, s=VDD, b=VNW)
@@ -36,8 +36,8 @@ class alder_div3w_1:
     no1 = nmos(0.50, 0.13)(d=Q1B, g=Q1, s=VSS, b=VPW)
 
     # BUFFER TO Q2B, WHOSE FIRST NMOS IS TWO GATES BESIDE THE DATA PMOS
-    pi2 = pmos(0.50, 0.13)(d=Q2, g=Q2B_INNER, s=VDD, b=VNW)
-    ni2a = nmos(0.30, 0.43)(d=Q2, g=Q2B_INNER, s=VSS, b=VPW)
-    ni2b = nmos(0.30, 0.43)(d=Q2, g=Q2B_INNER, s=VSS, b=VPW)
-    po2 = pmos(0.80, 0.13)(d=Q2B, g=Q2, s=VDD, b=VNW)
-    no2 = nmos(0.50, 0.13)(d=Q2B, g=Q2, s=VSS, b=VPW)
+    pi2 = pmos(1.00, 0.13)(d=Q2, g=Q2B_INNER, s=VDD, b=VNW)
+    ni2a = nmos(0.45, 0.43)(d=Q2, g=Q2B_INNER, s=VSS, b=VPW)
+    ni2b = nmos(0.45, 0.43)(d=Q2, g=Q2B_INNER, s=VSS, b=VPW)
+    po2 = pmos(1.60, 0.13)(d=Q2B, g=Q2, s=VDD, b=VNW)
+    no2 = nmos(1.00, 0.13)(d=Q2B, g=Q2, s=VSS, b=VPW)

@@ -52,12 +52,12 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 
 | folder | content |
 |---|---|
-| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, and `seqraw.py`, which works out the seq3 figures again from the raw waveform), body check of extracted netlists (`bodies.py`) |
+| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, and `toggles.py` for the divide-by-2), body check of extracted netlists (`bodies.py`) |
 | `netlist/` | Hdl21 cell modules, the device helpers they share (`devices.py`) and `write_spice.py`, which writes `spice/` |
 | `benches/` | ngspice decks that `signoff` runs (`signoff sim` on the schematic while sizing) |
 | `cells/` | one stick diagram per leaf cell |
 | `spice/`, `lef/`, `verilog/` | committed views |
-| `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `pending` |
+| `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `skew.toml` (the kit's skewed corners for bench runs by hand), `pending` |
 | `tests/` | pytest; `tests/cases` for our own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for the fault patches that `signoff run` plants in a copy |
 | `doc/` | template, stick format, cells and the design review table |
 
@@ -67,8 +67,9 @@ The tap `alder_tap_1`, the end cap `alder_endcap_1`, the E-TSPC flip-flop `alder
 wired divide-by-3 `alder_div3w_1` and the divide-by-2 `alder_div2_1` pass the sign-off's drc, lvs,
 pex, lef and abutment checks, and the three slices pass original and logic. The seq3 bench
 (`benches/seq3.sp`) runs the divide-by-3 on its extracted netlist for the specification rows
-div3_sequence, div3_sequence_low_supply and div3_sequence_slow_clock. doc/cells.rst gives the
-circuits, their operating conditions and their bench results. Everything else the plan asks for is listed in `signoff/pending` with its reason, and CI
+div3_sequence, div3_sequence_low_supply and div3_sequence_slow_clock, and the div2_hold bench runs
+the divide-by-2 with long clock phases. doc/cells.rst gives the circuits, their operating
+conditions and their bench results. Everything else the plan asks for is listed in `signoff/pending` with its reason, and CI
 prints that list.
 
 ## CI times

@@ -78,15 +78,17 @@ prints that list.
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME, on 2026-12-20. CPU time is user plus system time of the
-step and its children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-20, at the commit that brought the
+divider slices' keepers and benches. CPU time is user plus system time of the step and its
+children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 53 s | 52 s | 0.87 | 3 |
-| views (`make views`) | 6.8 s | 7.2 s | 0.12 | 2 |
-| test (`make test`: extraction, unit tests and sign-off) | 35 s | 65 s | 1.09 | 34 (extraction 2, unit tests 2, sign-off 30) |
-| whole run | 95 s | 124 s | 2.1 | 100 |
+| set-up (`make venvs`) | 67 s | 64 s | 1.07 | 3 |
+| views (`make views`) | 13 s | 14 s | 0.23 | 2 |
+| test (`make test`: extraction, unit tests and sign-off) | 280 s | 525 s | 8.74 | 34 (extraction 2, unit tests 2, sign-off 30) |
+| whole run | 360 s | 603 s | 10.05 | 100 |
 
-In that run the sign-off's drc, abutment and logic checks took 30 s, 30 s and 31 s, running side
-by side. The logic check is new with alder_dff_1.
+In that run the sign-off's spec check took 236 s, running the seq3 bench on the extracted
+divide-by-3 at every point of the three div3 rows, and the P_WIR fault 32 s more. Its logic, abutment and drc checks
+took 76 s, 48 s and 34 s, running side by side.

@@ -60,6 +60,7 @@ class Cell:
         self.shapes = {}
         self.pins = []          # (layer key, net, Box)
         self.labels = []        # (inner net, (x, y), line) of labels on Metal1
+        self.gate_ys = gate_contacts(stick)     # {gate index: [y of its gate contacts]}
 
     def add(self, layer, shape):
         self.shapes.setdefault(layer, db.Region())
@@ -119,7 +120,7 @@ def lay_devices(cell, x0):
     p, n = rows["p"], rows["n"]
     if [len(s) for s in p.segments] != [len(s) for s in n.segments]:
         cell.fail(n.line, "the prow and nrow must have the same gates and breaks, column by column")
-    sides = {k: {side_of(y) for y in ys} for k, ys in gate_contacts(cell.stick).items()}
+    sides = {k: {side_of(y) for y in ys} for k, ys in cell.gate_ys.items()}
     gates, diffusions, spans, x = [], [], [], x0 + tp.DEVICE_EDGE
     for p_segment, n_segment in zip(p.segments, n.segments):
         left = x
@@ -331,7 +332,7 @@ def draw_gate(cell, index):
     centre = gx + length / 2
     n_low, _ = row_span("n", n_gate.w)
     _, p_high = row_span("p", p_gate.w)
-    ys = gate_contacts(cell.stick).get(index, [])
+    ys = cell.gate_ys.get(index, [])
     bottom = min([n_low - RULES["Gat.c"], *ys])
     top = max([p_high + RULES["Gat.c"], *ys])
     if p_gate.net == n_gate.net:

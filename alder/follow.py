@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+from alder.seqraw import rises
+
 SETTLE = 0.35       # share of the period after a rising edge before Q is judged
 GUARD = 0.02        # share of the period left out before the next edge
 RAIL = 0.10         # Q must lie within this share of VDD from its rail
@@ -38,16 +40,6 @@ def read_wrdata(path, count):
     return waves
 
 
-def rising_edges(times, values, level):
-    """Times where values cross level going up, interpolated between samples."""
-    found = []
-    for k in range(1, len(times)):
-        if values[k - 1] < level <= values[k]:
-            share = (level - values[k - 1]) / (values[k] - values[k - 1])
-            found.append(times[k - 1] + share * (times[k] - times[k - 1]))
-    return found
-
-
 def value_at(times, values, when):
     for k in range(1, len(times)):
         if times[k] >= when:
@@ -62,7 +54,7 @@ def judge(clock, data, output, vdd):
 
     The margin is the least share of VDD by which Q stays off the wrong rail over the window,
     so 0.9 or more means Q held within 10% of the rail that D asked for."""
-    edges = rising_edges(*clock, vdd / 2)
+    edges = rises(*clock, vdd / 2)
     results = []
     for edge, following in zip(edges, edges[1:]):
         period = following - edge

@@ -101,21 +101,26 @@ def crossings(times, values, level):
     return found
 
 
+def rises(times, values, level):
+    """Times where values rise to level or above."""
+    return [t for t, way in crossings(times, values, level) if way > 0]
+
+
 def states(times, clk, q1b, q2b, vdd, cycles=CYCLES):
     """Cycles 1..cycles with the state (Q1b, Q2b) counted from edges, sampled at the end of the CLK high phase."""
     half = vdd / 2
     clock = crossings(times, clk, half)
-    rises = [t for t, way in clock if way > 0]
+    edges = [t for t, way in clock if way > 0]
     falls = [t for t, way in clock if way < 0]
-    if len(rises) < cycles + 2:
-        raise RawError(f"{len(rises)} rising edges of CLK, fewer than {cycles + 2}: the run was cut short")
+    if len(edges) < cycles + 2:
+        raise RawError(f"{len(edges)} rising edges of CLK, fewer than {cycles + 2}: the run was cut short")
     outputs = [(int(wave[0] >= half), crossings(times, wave, half)) for wave in (q1b, q2b)]
 
     found = []
     for k in range(1, cycles + 1):
-        sample = next(t for t in falls if t > rises[k])
+        sample = next(t for t in falls if t > edges[k])
         state = "".join(str((first + sum(t < sample for t, _ in edges)) % 2) for first, edges in outputs)
-        found.append(Cycle(rises[k], rises[k + 1], sample, state))
+        found.append(Cycle(edges[k], edges[k + 1], sample, state))
     return found
 
 

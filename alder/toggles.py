@@ -3,7 +3,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from alder.seqraw import RawError, crossings, read_raw
+from alder.seqraw import RawError, crossings, read_raw, rises
 
 CYCLES = 10         # judged periods of CLK after the first one
 WANTED = ("v(clk)", "v(q)", "v(vdd)")
@@ -11,11 +11,11 @@ WANTED = ("v(clk)", "v(q)", "v(vdd)")
 
 def toggles(times, clk, q, vdd, cycles=CYCLES):
     """Crossings of VDD/2 by Q between each pair of rising CLK edges, for periods 1..cycles."""
-    rises = [t for t, way in crossings(times, clk, vdd / 2) if way > 0]
-    if len(rises) < cycles + 2:
-        raise RawError(f"{len(rises)} rising edges of CLK, fewer than {cycles + 2}: the run was cut short")
+    clock = rises(times, clk, vdd / 2)
+    if len(clock) < cycles + 2:
+        raise RawError(f"{len(clock)} rising edges of CLK, fewer than {cycles + 2}: the run was cut short")
     edges = [t for t, _ in crossings(times, q, vdd / 2)]
-    return [sum(start <= t < stop for t in edges) for start, stop in zip(rises[1:cycles + 1], rises[2:cycles + 2])]
+    return [sum(start <= t < stop for t in edges) for start, stop in zip(clock[1:cycles + 1], clock[2:cycles + 2])]
 
 
 def main(argv):

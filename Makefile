@@ -8,9 +8,12 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/alder_site.lef
 SPICE := $(CELLS:%=build/spice/%.spice)
 EXTRACTED := $(addprefix build/extracted/,alder_dff_1.spice alder_div3w_1.spice alder_div2_1.spice)
+LIBS := $(addprefix build/lib/,alder_tt.lib alder_ss.lib alder_ff.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard alder/*.py)
+CHAR := $(wildcard alder/char/*.py)
 
-.PHONY: all views extract test unit signoff venvs commit-views clean
+.PHONY: all views extract models recheck test unit signoff venvs commit-views commit-models clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -50,10 +53,28 @@ build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/alder.toml
 
 extract: $(EXTRACTED)
 
+# CHARACTERISATION AND MODELS
+# One run of alder.char writes the three corners, one ngspice process per cell and corner.
+$(LIBS) &: $(EXTRACTED) $(CHAR) lef/alder_dff_1.lef lef/alder_div3w_1.lef lef/alder_div2_1.lef signoff/alder.toml $(VENV)/ready
+	$(VENV)/bin/python -m alder.char build/lib
+
+$(VERILOG) &: build/lib/alder_tt.lib alder/verilog.py alder/liberty.py signoff/alder.toml $(VENV)/ready
+	$(VENV)/bin/python -m alder.verilog build/lib/alder_tt.lib build/verilog --config signoff/alder.toml
+
+models: $(LIBS) $(VERILOG)
+
+# Constraints and pulse widths, which the sign-off does not simulate, run again in decks of their own
+recheck: models
+	$(VENV)/bin/python -m alder.char.recheck build/lib/alder_tt.lib
+
 # The committed views are copies of the built ones; the [[rebuilt]] check compares them.
 commit-views: views
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
+
+commit-models: models
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 unit: views extract
 	$(VENV)/bin/python -m pytest -q tests
@@ -61,7 +82,7 @@ unit: views extract
 signoff: views
 	signoff run signoff/alder.toml
 
-test: unit
+test: unit models recheck
 	signoff run signoff/alder.toml
 
 clean:

@@ -152,8 +152,8 @@ signoff's logic check runs the cell on its own vectors in signoff/alder.toml, wh
 while CLK is high, with a step of 2 ns. In a scratch clone without those vectors, ``signoff run
 signoff/alder.toml --only logic`` (signoff 1.6c) ran signoff's default vectors with 6 ns steps, and
 7 of 48 steps differed at each of tt, ss and ff. At each corner the first of them came after D rose
-while CLK was low, which the cell does not capture. signoff/pending lists this as a miss until the cell's Liberty
-states the data window.
+while CLK was low, which the cell does not capture. The cell's Liberty states this data window
+with a setup of a rising D from the falling edge of CLK (doc/characterisation.rst).
 
 Schematic bench
 ~~~~~~~~~~~~~~~

@@ -3,7 +3,7 @@ Design review findings
 
 These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13) and of a second reading of the plan (R2-1 to R2-5), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
 
-We are at step 3 of the build order in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, and step 3 brings alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+We are at step 4 of the build order in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, and step 4 brings the characteriser, the Liberty of the three corners and the Verilog models with delays. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
 
 Findings of the design review
 -----------------------------
@@ -29,13 +29,13 @@ Findings of the design review
      - On a 2-core machine the full CI run goes past 100 minutes against a limit of 60. The plan's 8-core total of 48 minutes hid this.
      - The budget is held in core-minutes (100 in all), ngspice points are batched in one process per cell and corner, dynamic cells set step_ns, and CI prints each step's wall and CPU time. The architecture plan, section Budget.
      - .ci/run prints the wall and CPU time of each step. A run of .ci/run under ``taskset -c 0,1`` is recorded in the README's table of CI times, and is repeated in each step that adds cost.
-     - Closed for step 1. Timed again in each later step that adds cost.
+     - Closed for steps 1 to 4. In step 4, ``taskset -c 0,1 make models`` took 4.7 core-minutes for three cells at three corners, with one ngspice process per cell and corner and every point batched in it, and ``make recheck`` about 1 more, within the 6 that three of the fifteen cells may take from the 30 for characterisation (doc/characterisation.rst, section Time). The whole .ci/run under ``taskset -c 0,1`` is in the README. Timed again in each later step that adds cost.
    * - DR-3
      - serious
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
      - Specification rows at 100 MHz with forward bias at every corner, a standby bench with the clock parked under reverse bias, step_ns on dynamic cells, and a static-fed variant (alder_div3s_1) if the paper's topology loses Q1b. The architecture plan, section The wired divide-by-3.
      - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 9 (the standby bench).
-     - Closed for step 3, open until step 9 (standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists.
+     - Closed for step 3, open until step 9 (standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists. The leakage in the Liberty of step 4 (doc/characterisation.rst) shows how large the standby case is: with the clock parked, the DC operating point of alder_div3w_1 draws up to 0.23 mW at tt through its ratioed stages, and the running cell up to 0.51 mW in one state, against the 1 nA of the stretch row div3_standby.
    * - DR-4
      - major
      - With a guard band of 2.2 um, a kit cell abutting the macro puts its NWell 1.96 um (side) or 1.81 um (top) from our nBuLay, against NBL.d of 2.2 um. Two mirrored kit rows generate nBuLay 2.96 um from ours, against NBL.c of 3.2 um. The default macro halo of 40 um hides both.
@@ -77,7 +77,7 @@ Findings of the design review
      - signoff also times a block at fast_1p32V_m40C, and the macro had only tt and ss views. A derated tt view would read min-delay paths about 34% slow (the kit's dfrbp_1 runs at 0.67 times its tt delay at ff).
      - ff (1.32 V, -40 C) is a locked corner of the library from the start, and it stands in signoff/alder.limits.toml now. The architecture plan, section Corners and characterisation.
      - The liberty and arcs checks at ff, for the cells in step 4 and for the macro in step 7, and a check by hand that the macro's ratio of clock-to-output delay at ff to tt is near 0.67.
-     - Open until steps 4 and 7.
+     - Closed for the cells in step 4. lib/alder_ff.lib passes the liberty check and every delay, slew, pin capacitance and compared leakage item of the arcs check at ff (``signoff run``, signoff 1.6c, 2026-12-20), and Q of alder_dff_1 misses one energy item there, listed in signoff/pending. At the centre of each table the ff delay is 0.48 to 0.67 times tt (tests/test_char_checks.py holds it between 0.4 and 0.8). Open for the macro until step 7.
    * - DR-11
      - major
      - The tiler was to write the macro's Liberty from its GDS and LEF alone. Its clock-to-output arcs would have come from no simulation.

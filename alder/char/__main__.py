@@ -1,0 +1,154 @@
+import argparse
+import os
+import re
+import resource
+import sys
+import tomllib
+from multiprocessing import Pool
+from pathlib import Path
+
+from alder.char import libfile, measure
+from alder.char.cells import CELLS, PHYSICAL, RISE
+from alder.char.measure import LOADS, SLEWS, CharError, Corner
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def configuration(path):
+    """Corners, and the start and step_ns of each [[cell]], from a sign-off configuration and its includes."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{path}: can't be read ({error})") from None
+    corners, cells = {}, {}
+    for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+        more_corners, more_cells = configuration(ROOT / include)
+        corners.update(more_corners)
+        cells.update(more_cells)
+    try:
+        for entry in data.get("corner", []):
+            if "process" in entry:
+                params = entry.get("params", {})
+                if "vpw" not in params:
+                    raise CharError(f"{path}: corner {entry['name']} sets no vpw")
+                corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                                float(entry["temp"]), float(params["vpw"]))
+        for entry in data.get("cell", []):
+            cells[entry["name"]] = {"start": entry.get("start", {}), "step_ns": entry.get("step_ns")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharError(f"{path}: a [[corner]] or [[cell]] entry lacks or garbles {error}") from None
+    return corners, cells
+
+
+def area(cell):
+    """Width times height from the cell's committed LEF."""
+    lef = ROOT / "lef" / f"{cell}.lef"
+    try:
+        match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text(), re.M)
+    except OSError as error:
+        raise CharError(f"{lef}: can't be read ({error})") from None
+    if not match:
+        raise CharError(f"{lef}: no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def cpu():
+    """CPU seconds of this worker and of the ngspice processes it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def characterise(job):
+    """Every table of one cell at one corner, in one ngspice process."""
+    name, corner, start, step, netlist, folder = job
+    cell = CELLS[name]
+    began = cpu()
+    bench = None
+    try:
+        bench = measure.Bench(cell, corner, netlist, start, step, folder)
+        raw = Path(folder) / "states.raw"
+        points = {(i, j): measure.arc_point(bench, slew, load, raw.name if (i, j) == (0, 0) else None)
+                  for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
+        pulse = measure.search_pulse(bench, SLEWS[0], LOADS[0])
+        leakage = measure.leakage(bench, points[0, 0], raw, SLEWS[0])
+        for (i, j), point in points.items():
+            measure.internal(cell, point, LOADS[j], corner.vdd)
+        figures = {
+            "arcs": {arc: ([[points[i, j].arcs[arc][0] for j in range(3)] for i in range(3)],
+                           [[points[i, j].arcs[arc][1] for j in range(3)] for i in range(3)]) for arc in cell.arcs},
+            "energy": {arc: [[points[i, j].energy[arc] for j in range(3)] for i in range(3)] for arc in cell.arcs},
+            "inputs": [points[i, 0].inputs for i in range(3)],
+            "leakage": leakage,
+            "capacitance": points[1, 0].capacitance,
+            "pulse": pulse,
+        }
+        if cell.data:
+            found = {}
+            for search in measure.constraints(cell.data):
+                centre = measure.search_constraint(bench, search, SLEWS[1], SLEWS[1], LOADS[0])
+                rows = [[centre if (clock, data) == (SLEWS[1], SLEWS[1]) else
+                         measure.search_constraint(bench, search, clock, data, LOADS[0], centre)
+                         for data in SLEWS] for clock in SLEWS]
+                found.setdefault(search.kind, {})[search.way] = rows
+            figures["constraints"] = {cell.data: found}
+    except (CharError, measure.waves.WaveError, measure.NgspiceError, ValueError) as error:
+        raise CharError(f"{name} at {corner.name}: {error}") from None
+    finally:
+        if bench:
+            bench.close()
+    return name, corner.name, figures, bench.runs, cpu() - began
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alder.char")
+    parser.add_argument("out", help="folder for alder_CORNER.lib")
+    parser.add_argument("--config", default="signoff/alder.toml")
+    parser.add_argument("--corner", action="append", help="corner to run (default: every corner)")
+    parser.add_argument("--cell", action="append", help="cell to run (default: every cell)")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
+    parser.add_argument("--runs", default="build/char", help="folder of the run folders")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    try:
+        corners, settings = configuration(ROOT / args.config)
+        chosen = args.corner or list(corners)
+        unknown = [c for c in chosen if c not in corners] + [c for c in args.cell or [] if c not in CELLS]
+        if unknown:
+            raise CharError(f"unknown corner or cell: {', '.join(unknown)}")
+        names = args.cell or list(CELLS)
+        jobs = []
+        for corner in chosen:
+            for name in names:
+                netlist = Path(args.extracted) / f"{name}.spice"
+                if not netlist.exists():
+                    raise CharError(f"{netlist} is missing: run `signoff extract` first")
+                step = settings.get(name, {}).get("step_ns")
+                if not step:
+                    raise CharError(f"{args.config}: [[cell]] {name} sets no step_ns")
+                jobs.append((name, corners[corner], settings[name]["start"], step * 1e-9, netlist,
+                             Path(args.runs) / corner / name))
+        with Pool(max(1, min(args.workers, len(jobs)))) as pool:
+            results = pool.map(characterise, jobs, chunksize=1)
+    except (CharError, measure.waves.WaveError, measure.NgspiceError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # LIBERTY
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in chosen:
+        name = f"alder_{corner}"
+        text = [libfile.header(name, corners[corner], SLEWS, LOADS, f"{args.extracted}/*.spice")]
+        text += [libfile.physical(cell, area(cell)) for cell in PHYSICAL]
+        for cell, where, figures, runs, seconds in results:
+            if where == corner:
+                text.append(libfile.sequential(CELLS[cell], area(cell), figures, SLEWS, LOADS))
+                print(f"{corner} {cell}: {runs} runs, {seconds:.1f} s of CPU")
+        (out / f"{name}.lib").write_text("".join(text) + "}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,11 +18,13 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | builds every view (GDS, LEF, SPICE) and runs `signoff run signoff/alder.toml` |
-| `make test` | builds the views, extracts the cells that the unit tests read (`signoff extract`), runs the unit tests, then the same sign-off |
+| `make test` | builds the views, extracts the cells (`signoff extract`), runs the unit tests, characterises the cells (`make models`), runs the constraints and pulse widths again (`make recheck`), then the same sign-off |
+| `make models` | writes the Liberty of tt, ss and ff into `build/lib` with `alder/char`, from the extracted netlists, and the Verilog models into `build/verilog` |
 
 `make commit-views` copies the built SPICE and LEF into `spice/` and `lef/` after a change to a
-stick diagram, a schematic or a generator. The committed views are generated files. The sign-off
-compares them with the ones just built, so they can't drift from their generators.
+stick diagram, a schematic or a generator, and `make commit-models` copies the built Liberty and
+Verilog into `lib/` and `verilog/`. The committed views are generated files. The sign-off compares
+them with the ones just built, so they can't drift from their generators.
 
 ## Tools the project needs
 
@@ -52,14 +54,15 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 
 | folder | content |
 |---|---|
-| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, and `toggles.py` for the divide-by-2), body check of extracted netlists (`bodies.py`) |
+| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, and `toggles.py` for the divide-by-2), body check of extracted netlists (`bodies.py`), Liberty reader (`liberty.py`) and Verilog writer (`verilog.py`) |
+| `alder/char/` | the characteriser (`python -m alder.char`) and `recheck.py`, which runs the constraints and pulse widths again in decks of its own; `doc/characterisation.rst` describes both |
 | `netlist/` | Hdl21 cell modules, the device helpers they share (`devices.py`) and `write_spice.py`, which writes `spice/` |
 | `benches/` | ngspice decks that `signoff` runs (`signoff sim` on the schematic while sizing) |
 | `cells/` | one stick diagram per leaf cell |
-| `spice/`, `lef/`, `verilog/` | committed views |
+| `spice/`, `lef/`, `lib/`, `verilog/` | committed views: schematics, abstracts, Liberty of tt, ss and ff, Verilog models |
 | `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `skew.toml` (the kit's skewed corners for bench runs by hand), `pending` |
 | `tests/` | pytest; `tests/cases` for our own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for the fault patches that `signoff run` plants in a copy |
-| `doc/` | template, stick format, cells and the design review table |
+| `doc/` | template, stick format, cells, characterisation and the design review table |
 
 ## Status
 
@@ -69,8 +72,11 @@ pex, lef and abutment checks, and the three slices pass original and logic. The 
 (`benches/seq3.sp`) runs the divide-by-3 on its extracted netlist for the specification rows
 div3_sequence, div3_sequence_low_supply and div3_sequence_slow_clock, and the div2_hold bench runs
 the divide-by-2 with long clock phases. doc/cells.rst gives the circuits, their operating
-conditions and their bench results. Everything else the plan asks for is listed in `signoff/pending` with its reason, and CI
-prints that list.
+conditions and their bench results. The three slices have Liberty views at tt, ss and ff
+(`lib/`), which pass the sign-off's liberty check and its arcs check but for three energy items,
+and Verilog models with delays from the tt tables (`verilog/`); doc/characterisation.rst gives
+how they are measured and their figures. Everything else the plan asks for is listed in
+`signoff/pending` with its reason, and CI prints that list.
 
 ## CI times
 

@@ -275,7 +275,6 @@ def leakage(bench, point, raw, slew):
     found = {}
     for when, (k, levels) in point.states.items():
         end = min(times[-1], (k + 1) * step - stimulus.ramp(slew) / 2)
-        moment = end - TAIL * step
         nodes = {name: waves.at(times, values, end) for name, values in data.items()
                  if name.startswith("v(") and "#" not in name}
         power, outputs = bench.operating_point(levels, nodes)
@@ -285,8 +284,7 @@ def leakage(bench, point, raw, slew):
         else:
             # the tail of the edge's current can leave this slightly below zero where the state draws
             # next to nothing, and a negative leakage is written as none
-            found[when] = max(0.0, waves.mean(times, [-vdd * (a + b) for a, b in zip(data["i(vvdd)"], data["i(vvnw)"])],
-                                              moment, end))
+            found[when] = max(0.0, point.events[k].settled)
     return found
 
 

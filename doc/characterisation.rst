@@ -98,14 +98,14 @@ falling D (``setup_rising``, fall_constraint) and a setup from the falling edge 
 therefore flags a rising D that arrives after CLK has fallen.
 
 A constraint is searched by bisection on the offset between the data edge and the clock edge, to
-5 ps. An offset passes while the output switches within 1.10 times its delay at an offset half a
+10 ps. An offset passes while the output switches within 1.10 times its delay at an offset half a
 clock phase from the edge, and then holds until the next edge. The search runs from -0.4 ns to
 that reference offset. The hold of a rising D passes even at -0.4 ns, since a D that rises before
 the edge is not captured anyway, so it is written as -0.4 ns. Each other constraint is written 10%
 of its size beyond the boundary found. The centre of each table is searched over the whole range,
 and the other eight points within 0.1 ns of it, widening where the boundary lies outside.
 
-The minimum pulse width of CLK is searched by bisection to 5 ps at an input slew of 0.02 ns and
+The minimum pulse width of CLK is searched by bisection to 10 ps at an input slew of 0.02 ns and
 1 fF. One pulse is shortened in each run, at every position of the cell's sequence (each state of
 a divider, and each output edge of the flip-flop), and the run passes while the output levels at
 the end of the next three steps equal those of the run with full pulses. The greatest width over
@@ -155,7 +155,8 @@ stopped on it with ``ERROR: Missing function on output Q1B`` (``read_liberty`` w
 an ff_bank needs a bus of next states, which a counter without a data input does not have. Two
 ``ff`` groups read in both without a warning. A first version whose IQ1 read IQ2, declared after
 it, drew ``Warning 1130 ... next_state references unknown port IQ2`` from OpenSTA, so IQ1 reads the
-output Q2B instead. The tap and the end cap are cells with area and supply pins only.
+output Q2B instead. signoff/pending keeps the plan's form as a row of its own. The tap and the end
+cap are cells with area and supply pins only.
 
 Verilog models
 --------------
@@ -189,7 +190,7 @@ energies that fail are listed in signoff/pending with their values.
    * - alder_dff_1
      - tt
      - Q 154 / 71
-     - 71 / 202
+     - 71 / 206
      - 7.53
      - 66.8
    * - alder_dff_1
@@ -201,7 +202,7 @@ energies that fail are listed in signoff/pending with their values.
    * - alder_dff_1
      - ff
      - Q 102 / 39
-     - 50 / 122
+     - 54 / 122
      - 7.99
      - 128
    * - alder_div2_1
@@ -213,7 +214,7 @@ energies that fail are listed in signoff/pending with their values.
    * - alder_div2_1
      - ss
      - Q 569 / 339
-     - 324 / 590
+     - 324 / 595
      - 6.75
      - 32.8
    * - alder_div2_1
@@ -231,19 +232,19 @@ energies that fail are listed in signoff/pending with their values.
    * - alder_div3w_1
      - ss
      - Q1B 665 / 389, Q2B 254 / 442
-     - 193 / 324
+     - 198 / 324
      - 22.9
      - 85.5
    * - alder_div3w_1
      - ff
      - Q1B 276 / 147, Q2B 79 / 174
-     - 79 / 126
+     - 79 / 130
      - 25.6
      - 333
 
 The Q1B rise of alder_div3w_1 is measured from the falling edge of CLK. The flip-flop's setup of a
-falling D is 495, 681 and 389 ps at tt, ss and ff, its setup of a rising D from the falling edge
--87, -134 and -67 ps, and its hold of a falling D -136, -215 and -99 ps.
+falling D is 495, 685 and 393 ps at tt, ss and ff, its setup of a rising D from the falling edge
+-84, -134 and -65 ps, and its hold of a falling D -134, -212 and -99 ps.
 
 Checks against a second calculation
 -----------------------------------
@@ -286,7 +287,10 @@ keeps its windows at the start of the input ramp, where they tile the run.
 Time
 ----
 
-``taskset -c 0,1 make models`` on 2026-12-20 (all three corners and the Verilog) took 142 s of
-wall time and 281 s of CPU, 4.7 core-minutes. ``make recheck`` at tt takes 56 s of CPU on one
-core. Together they stay within the 6 core-minutes that three of the fifteen cells may take from
-the plan's 30 for characterisation.
+``taskset -c 0,1 make models`` on 2026-12-20 (all three corners and the Verilog) took 136 s of
+wall time and 268 s of CPU, 4.5 core-minutes, and ``python -m alder.char.recheck
+lib/alder_tt.lib`` 28 s of CPU on one core. Together they stay within the 6 core-minutes that
+three of the fifteen cells may take from the plan's 30 for characterisation. A first version,
+with bisection to 5 ps and recheck decks at a 10 ps time step, took 5.7 and 0.9 core-minutes in a
+2-core run of .ci/run, over that share, so both were coarsened. Between the two versions every
+written constraint and pulse width moved by 5 ps or less, within the 10% margin added to it.

@@ -24,9 +24,9 @@ module alder_dff_1 (D, CLK, Q, VDD, VSS, VPW, VNW);
   specify
     (posedge CLK *> (Q : 1'bx)) = (0.1539, 0.07115);
     $setup(D, posedge CLK, 0.495);
-    $setup(D, negedge CLK, -0.08684);
-    $hold(posedge CLK, D, -0.1361);
+    $setup(D, negedge CLK, -0.08438);
+    $hold(posedge CLK, D, -0.1336);
     $width(posedge CLK, 0.07083);
-    $width(negedge CLK, 0.2018);
+    $width(negedge CLK, 0.206);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ from alder.seqraw import read_raw
 SLEWS = (0.02e-9, 0.08e-9, 0.20e-9)     # input transition, 20-80%
 LOADS = (1e-15, 5e-15, 20e-15)          # output load
 PUSHOUT = 1.10          # a constraint holds while clock-to-output stays within this share of its settled value
-RESOLUTION = 5e-12      # bisection stops at this width
+RESOLUTION = 10e-12     # bisection stops at this width
 BRACKET = 0.1e-9        # half-width of a search started from a neighbouring result
 MARGIN = 0.1            # share of a found constraint or pulse width added before it is written
 FLOOR = -0.4e-9         # earliest offset searched for a constraint

@@ -48,7 +48,7 @@ def simulate(cell, corner, netlist, sources, stop, measures, folder, start=None)
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({points})" for pin, points in sources.items()]
     lines += [f"c{pin.lower()} {pin.lower()} 0 {LOADS[0]:g}" for pin in cell.outputs]
     lines += [f".ic v(xdut.{net})={corner.vdd if level == 'vdd' else 0}" for net, level in (start or {}).items()]
-    lines += [".option method=gear chgtol=1e-16", f".tran 1p {stop:.6e} 0 10p", *measures, ".end"]
+    lines += [".option method=gear chgtol=1e-16", f".tran 1p {stop:.6e} 0 50p", *measures, ".end"]
     deck = Path(folder) / "recheck.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

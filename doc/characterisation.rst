@@ -287,10 +287,14 @@ keeps its windows at the start of the input ramp, where they tile the run.
 Time
 ----
 
-``taskset -c 0,1 make models`` on 2026-12-20 (all three corners and the Verilog) took 136 s of
-wall time and 268 s of CPU, 4.5 core-minutes, and ``python -m alder.char.recheck
-lib/alder_tt.lib`` 28 s of CPU on one core. Together they stay within the 6 core-minutes that
-three of the fifteen cells may take from the plan's 30 for characterisation. A first version,
-with bisection to 5 ps and recheck decks at a 10 ps time step, took 5.7 and 0.9 core-minutes in a
-2-core run of .ci/run, over that share, so both were coarsened. Between the two versions every
+In the run of .ci/run under ``taskset -c 0,1`` on 2026-12-20 at commit b619635 (README, section CI
+times), the characteriser's workers counted 321 s of CPU for three cells at three corners, 5.3
+core-minutes, and ``python -m alder.char.recheck lib/alder_tt.lib`` took 28 s of CPU on one core
+in a run by hand the same day. Together they stay within the 6 core-minutes that three of the fifteen cells may take from
+the plan's 30 for characterisation, with little to spare. ``taskset -c 0,1 make models`` alone,
+with one worker for each allowed core, took 164 s of wall time and 320 s of CPU in a later run on
+the same day, and 268 s of CPU in an earlier one with a worker for each of the machine's eight
+cores, so the figure moves by about a fifth from run to run. A first version, with bisection to
+5 ps and recheck decks at a 10 ps time step, took 5.7 core-minutes in a 2-core run of .ci/run and
+0.9 for the recheck by hand, over that share, so both were coarsened. Between the two versions every
 written constraint and pulse width moved by 5 ps or less, within the 10% margin added to it.

@@ -29,7 +29,7 @@ Findings of the design review
      - On a 2-core machine the full CI run goes past 100 minutes against a limit of 60. The plan's 8-core total of 48 minutes hid this.
      - The budget is held in core-minutes (100 in all), ngspice points are batched in one process per cell and corner, dynamic cells set step_ns, and CI prints each step's wall and CPU time. The architecture plan, section Budget.
      - .ci/run prints the wall and CPU time of each step. A run of .ci/run under ``taskset -c 0,1`` is recorded in the README's table of CI times, and is repeated in each step that adds cost.
-     - Closed for steps 1 to 4. In step 4, ``taskset -c 0,1 make models`` took 4.5 core-minutes for three cells at three corners, with one ngspice process per cell and corner and every point batched in it, and the recheck of constraints and pulse widths 0.5 more, within the 6 that three of the fifteen cells may take from the 30 for characterisation (doc/characterisation.rst, section Time). The whole .ci/run under ``taskset -c 0,1`` is in the README. Timed again in each later step that adds cost.
+     - Closed for steps 1 to 4. In step 4, the characterisation of three cells at three corners took 5.3 core-minutes in the 2-core run of .ci/run, with one ngspice process per cell and corner and every point batched in it, and the recheck of constraints and pulse widths 0.5 more, within the 6 that three of the fifteen cells may take from the 30 for characterisation (doc/characterisation.rst, section Time). The whole .ci/run under ``taskset -c 0,1`` is in the README. Timed again in each later step that adds cost.
    * - DR-3
      - serious
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.

@@ -108,7 +108,8 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", help="cell to run (default: every cell)")
     parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
     parser.add_argument("--runs", default="build/char", help="folder of the run folders")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="parallel ngspice processes (default: the cores this process may run on)")
     args = parser.parse_args(argv)
 
     try:

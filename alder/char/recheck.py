@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -11,8 +12,7 @@ from alder.char.cells import CELLS
 from alder.char.measure import FLOOR, LOADS, SLEWS
 from alder.char.ngspice import spiceinit
 
-# The constraints and pulse widths that signoff does not simulate, run again at one grid point in
-# plain decks of their own: each must hold at its Liberty value and fail 30% short of it.
+# Each constraint and pulse width must hold at its Liberty value and fail with 30% less margin
 SHORT = 0.7
 PUSHOUT = 1.10
 PERIOD = 4e-9
@@ -36,7 +36,7 @@ def ramp_points(start, edges, vdd, slew):
 
 def simulate(cell, corner, netlist, sources, stop, measures, folder, start=None):
     """Measured values of one plain ngspice deck in batch mode."""
-    pdk = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     names = re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
     if not names:
         raise RecheckError(f"{netlist}: no .subckt {cell.name}")

@@ -84,17 +84,17 @@ how they are measured and their figures. Everything else the plan asks for is li
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-20, at the commit that brought the
-divider slices' keepers and benches. CPU time is user plus system time of the step and its
-children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-20, at commit b619635, which brought
+the characterisation. CPU time is user plus system time of the step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 67 s | 64 s | 1.07 | 3 |
-| views (`make views`) | 13 s | 14 s | 0.23 | 2 |
-| test (`make test`: extraction, unit tests and sign-off) | 280 s | 525 s | 8.74 | 34 (extraction 2, unit tests 2, sign-off 30) |
-| whole run | 360 s | 603 s | 10.05 | 100 |
+| set-up (`make venvs`) | 64 s | 62 s | 1.03 | 3 |
+| views (`make views`) | 13 s | 13 s | 0.22 | 2 |
+| test (`make test`: extraction, unit tests, characterisation, recheck and sign-off) | 502 s | 933 s | 15.55 | 64 (extraction 2, unit tests 2, characterisation 30, sign-off 30) |
+| whole run | 579 s | 1008 s | 16.8 | 100 |
 
-In that run the sign-off's spec check took 236 s, running the seq3 bench on the extracted
-divide-by-3 at every point of the three div3 rows, and the P_WIR fault 32 s more. Its logic, abutment and drc checks
-took 76 s, 48 s and 34 s, running side by side.
+In that run the characterisation's workers counted 321 s of CPU (5.3 core-minutes) for three cells
+at three corners, against the 6 that three of the fifteen cells may take. The recheck, which that
+run did not time on its own, took 28 s of CPU in a run by hand. The sign-off's spec check took 267 s, its arcs check 183 s, its logic check 95 s and
+the P_WIR fault 28 s, running side by side.

@@ -2,7 +2,7 @@
 PYTHON ?= python3.11
 VENV := build/venv
 HDL21 := build/venv-hdl21
-CELLS := alder_tap_1 alder_endcap_1 alder_dff_1 alder_div3w_1 alder_div2_1
+CELLS := alder_tap_1 alder_endcap_1 alder_dff_1 alder_div3w_1 alder_div2_1 alder_fill_1 alder_fill_2 alder_fill_4
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/alder_site.lef
@@ -12,8 +12,11 @@ LIBS := $(addprefix build/lib/,alder_tt.lib alder_ss.lib alder_ff.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard alder/*.py)
 CHAR := $(wildcard alder/char/*.py)
+PLATFORM_COPY := build/platform/ihp-sg13g2
+BLOCK_DIR := build/blocks/slices
+BLOCK := $(BLOCK_DIR)/results/ihp-sg13g2/slices/base/6_final.gds
 
-.PHONY: all views extract models recheck test unit signoff venvs commit-views commit-models clean
+.PHONY: all views extract models recheck block test unit signoff venvs commit-views commit-models clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -55,7 +58,7 @@ extract: $(EXTRACTED)
 
 # CHARACTERISATION AND MODELS
 # One run of alder.char writes the three corners, one ngspice process per cell and corner.
-$(LIBS) &: $(EXTRACTED) $(CHAR) lef/alder_dff_1.lef lef/alder_div3w_1.lef lef/alder_div2_1.lef signoff/alder.toml $(VENV)/ready
+$(LIBS) &: $(EXTRACTED) $(CHAR) $(CELLS:%=lef/%.lef) signoff/alder.toml $(VENV)/ready
 	$(VENV)/bin/python -m alder.char build/lib
 
 $(VERILOG) &: build/lib/alder_tt.lib alder/verilog.py alder/liberty.py signoff/alder.toml $(VENV)/ready
@@ -68,6 +71,22 @@ recheck: models
 	$(VENV)/bin/python -m alder.char.recheck build/lib/alder_tt.lib
 
 # The committed views are copies of the built ones; the [[rebuilt]] check compares them.
+# SLICES BLOCK
+# OpenROAD-flow-scripts on a copy of its ihp-sg13g2 platform, made here in build/; the block's own
+# floorplan, taps, tracks and grid are in blocks/slices. The well-tie check runs on its GDS.
+$(PLATFORM_COPY)/config.mk:
+	rm -rf $(PLATFORM_COPY)
+	mkdir -p $(dir $(PLATFORM_COPY))
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(PLATFORM_COPY)
+
+$(BLOCK): $(GDS) $(CELLS:%=lef/%.lef) lib/alder_tt.lib $(wildcard blocks/slices/*) $(PLATFORM_COPY)/config.mk $(VENV)/ready
+	rm -rf $(BLOCK_DIR)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/slices/config.mk ALDER_ROOT=$(CURDIR) \
+		PLATFORM_DIR=$(CURDIR)/$(PLATFORM_COPY) WORK_HOME=$(CURDIR)/$(BLOCK_DIR) PLACE_SITE=AlderSite
+	$(VENV)/bin/python -m alder.welltie $@
+
+block: $(BLOCK)
+
 commit-views: views
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
@@ -82,7 +101,7 @@ unit: views extract
 signoff: views
 	signoff run signoff/alder.toml
 
-test: unit models recheck
+test: unit models recheck block
 	signoff run signoff/alder.toml
 
 clean:

@@ -205,6 +205,10 @@ def draw(stick):
             holes.insert(box(start, tp.PSD_Y, start + TIE_COLUMN, height))
     if devices:
         draw_devices(cell, devices)
+
+    # A fill takes the pSD of a device cell, so that beside one, or diagonally across the VDD
+    # edge from one, it leaves no corner of pSD (pSD.a, pSD.b).
+    if devices or stick.fill:
         cell.shapes[tech.PSD] = cell.region(tech.PSD) + (db.Region(box(0, tp.PSD_Y, width, height)) - holes)
     for route in stick.routes:
         draw_route(cell, route)

@@ -41,6 +41,8 @@ def site_lef():
 
 
 def cell_class(stick):
+    if stick.fill:
+        return "CORE SPACER"
     kinds = {column.kind for column in stick.columns}
     if "ring" in kinds:
         return "ENDCAP PRE"

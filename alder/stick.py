@@ -68,6 +68,11 @@ class Stick:
     rows: dict = dataclasses.field(default_factory=dict)
     routes: list = dataclasses.field(default_factory=list)
 
+    @property
+    def fill(self):
+        """A fill holds no column and is as wide as its 'sites'."""
+        return not self.columns
+
     def known(self, net):
         return net in self.ports or net in self.nets
 
@@ -231,5 +236,5 @@ def check(stick, text):
     if "ring" in kinds and set(kinds) - {"subtie", "ring"}:
         line = next(column.line for column in stick.columns if column.kind not in ("subtie", "ring"))
         raise StickError(path, line, "an end cap holds only a substrate tie and the ring; this column would lie outside the ring")
-    if not stick.columns:
-        raise StickError(path, 0, "no columns: the cell holds no tie, ring or devices")
+    if not stick.columns and not stick.sites:
+        raise StickError(path, 0, "no columns: the cell holds no tie, ring or devices, and no 'sites' makes it a fill")

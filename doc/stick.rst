@@ -39,7 +39,7 @@ Statements
      - Inner nets, without a direction.
    * - sites
      - ``sites N``
-     - The least width of the cell in sites. Without it the cell is as many sites wide as its contents need. The compiler stops when the contents need more than N.
+     - The least width of the cell in sites. Without it the cell is as many sites wide as its contents need. The compiler stops when the contents need more than N. A cell with ``sites`` and no column is a fill of N sites. It gets only the shapes that every cell gets (see What the compiler adds), and alder/lef.py writes it as a CLASS CORE SPACER macro.
    * - prow, nrow
      - ``prow NET GATE NET ... | NET GATE NET ...``
      - The PMOS and NMOS rows from left to right, described under Device rows. Each appears at most once, and a cell with devices needs both.
@@ -126,7 +126,7 @@ Every cell gets these shapes without a statement:
 - nBuLay over the whole cell, an NWell strip of RING_HEIGHT on the bottom edge and the NWell of the upper half from NWELL_Y. In a cell with a ring all three begin at the ring's left side.
 - in a cell with devices, the NWell and nBuLay of the upper half once more, from NWELL_Y to the top edge and WELL_OVERHANG (0.43 um) past both sides of the cell (doc/template.rst gives the reason)
 - in every cell without a ring, the Metal3 bias strips across the whole width as pins, VPW on track 4 and VNW on track 12. Such a cell must have VPW and VNW among its ports.
-- in a cell with devices, pSD over the upper half from PSD_Y, with a hole over each tie column so that the N+ tie of VNW stays N+
+- in a cell with devices and in a fill, pSD over the upper half from PSD_Y, with a hole over each tie column so that the N+ tie of VNW stays N+. A fill without it would meet the pSD of a device cell beside it, or diagonally across the VDD edge, at a single corner (pSD.a, pSD.b).
 
 The columns are placed from x = 0 in the order of the file:
 
@@ -240,7 +240,7 @@ A few values are set in alder/compile.py rather than derived from a rule:
 Errors
 ------
 
-The reader and the compiler stop at the first error they find and report it as ``file:line: message``, at the line of the statement that breaks the rule. Errors that concern the whole cell have no line and read ``file: message``. These are a file that cannot be read or holds no statement, a missing ``ports`` line, a cell without columns, contents wider than ``sites`` allows, a missing VPW or VNW port in a cell with bias strips, and a piece of Metal1 under M1.d (usually a contact column that no route reaches). ``python3 -m alder.compile`` prints the message after ``error:`` on standard error and exits with 1, or with 2 when its arguments are wrong.
+The reader and the compiler stop at the first error they find and report it as ``file:line: message``, at the line of the statement that breaks the rule. Errors that concern the whole cell have no line and read ``file: message``. These are a file that cannot be read or holds no statement, a missing ``ports`` line, a cell with neither columns nor ``sites``, contents wider than ``sites`` allows, a missing VPW or VNW port in a cell with bias strips, and a piece of Metal1 under M1.d (usually a contact column that no route reaches). ``python3 -m alder.compile`` prints the message after ``error:`` on standard error and exits with 1, or with 2 when its arguments are wrong.
 
 Nothing is written when a file fails. The layout is built in memory first, then written to OUT.gds.part and renamed to OUT.gds. When the write fails, the part file is removed and an older OUT.gds is left as it was.
 
@@ -321,6 +321,19 @@ The positions below were read off the compiled layout. We ran ``make views`` in 
      - five sites
 
 The isolated p-well inside the cap runs from x = 1.54 to 2.40 um between the bottom NWell strip (y = 0.62 um) and the upper NWell (y = 3.36 um), and continues into the tap beside it. The first Activ of the neighbouring cell is at least 0.12 um past the cap's right side and therefore at least 1.60 um inside the cap's nBuLay edge. In alder_tap_1, compiled the same way, the Activ of the VPW tie starts 0.33 um into the tap, 1.81 um inside that edge. The right end of a row takes the same cell, mirrored.
+
+Example: the fills
+------------------
+
+alder_fill_1, alder_fill_2 and alder_fill_4 close the gaps that placement leaves in a row, at one, two and four sites. Each file holds a comment line and three statements, here those of alder_fill_2.
+
+.. code-block:: text
+
+   cell alder_fill_2
+   ports VDD VSS VPW VNW
+   sites 2
+
+The compiled fill holds the PR boundary, the two rails, nBuLay, the ring strip and the NWell of the upper half, pSD from PSD_Y, and the VPW and VNW strips, each across its whole width. It holds no Activ, GatPoly, contact or via. Its LEF macro has VDD and VSS on their rails (SHAPE ABUTMENT) and VPW and VNW on their strips, so a fill carries the rails, the wells and the bias strips across a gap like any other slice.
 
 Example: an inverter
 --------------------

@@ -8,7 +8,8 @@ import hdl21 as h
 import ihp_hdl21
 
 HERE = Path(__file__).parent
-CELLS = ["alder_tap_1", "alder_endcap_1", "alder_dff_1", "alder_div3w_1", "alder_div2_1"]
+CELLS = ["alder_tap_1", "alder_endcap_1", "alder_dff_1", "alder_div3w_1", "alder_div2_1",
+         "alder_fill_1", "alder_fill_2", "alder_fill_4"]
 
 
 def spice(cell):

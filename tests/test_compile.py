@@ -5,7 +5,7 @@ from alder import compile as compiler
 from alder import stick as sticks
 from alder import tech, template as tp
 from alder.tech import RULES, nm
-from conftest import CASES, STICKS, band, labels, region
+from conftest import CASES, ROOT, STICKS, band, labels, region
 
 INVERTER = STICKS["alder_inv_test"].read_text()
 GATE_STICK = "cell alder_gate_test\nports A VDD VSS VPW VNW\nprow VDD A({p}) VDD\nnrow VSS A({n}) VSS\n"
@@ -302,6 +302,75 @@ def test_tap_ties_hold_two_cuts_on_every_step(built):
         assert m1.count() == 1 and m2.count() == 1
         steps = {"cont": cont & tie & m1, "via1": via1 & m1 & m2, "via2": via2 & m2 & strip}
         assert {name: cuts.count() for name, cuts in steps.items()} == {"cont": 2, "via1": 2, "via2": 2}, y
+
+
+# FILLS
+FILL = "cell alder_fill_test\nports VDD VSS VPW VNW\nsites {sites}\n"
+
+
+@pytest.fixture(scope="module")
+def fills(tmp_path_factory):
+    """The committed fills compiled into a temporary directory and read back, by number of sites."""
+    out = tmp_path_factory.mktemp("fills")
+    found = {}
+    for sites in (1, 2, 4):
+        gds = out / f"alder_fill_{sites}.gds"
+        compiler.compile_file(ROOT / "cells" / f"alder_fill_{sites}.stick", gds)
+        layout = db.Layout()
+        layout.read(str(gds))
+        found[sites] = layout
+    return found
+
+
+def assert_fill(layout, sites):
+    """A fill of that many sites: the shapes every slice gets, and nothing more."""
+    width = sites * tp.SITE_WIDTH
+    cell = band(0, 0, width, tp.HEIGHT)
+    upper = band(0, tp.NWELL_Y, width, tp.HEIGHT)
+    assert boundary(layout) == compiler.box(0, 0, width, tp.HEIGHT)
+
+    # rails and strips
+    half = nm(tp.RAIL_WIDTH / 2)
+    assert full_width_rows(region(layout, tech.METAL1), nm(width)) == [(-half, half), (nm(tp.HEIGHT) - half, nm(tp.HEIGHT) + half)]
+    strips = band(0, tp.VPW_STRIP_Y - tp.STRIP_WIDTH / 2, width, tp.VPW_STRIP_Y + tp.STRIP_WIDTH / 2)
+    strips += band(0, tp.VNW_STRIP_Y - tp.STRIP_WIDTH / 2, width, tp.VNW_STRIP_Y + tp.STRIP_WIDTH / 2)
+    assert (region(layout, tech.METAL3) ^ strips).is_empty()
+    assert (region(layout, tech.METAL3_PIN) ^ strips).is_empty()
+    middle = nm(width) // 2
+    assert labels(layout, tech.METAL1_TEXT) == [("VDD", middle, nm(tp.HEIGHT)), ("VSS", middle, 0)]
+    assert labels(layout, tech.METAL3_TEXT) == [("VNW", middle, nm(tp.VNW_STRIP_Y)), ("VPW", middle, nm(tp.VPW_STRIP_Y))]
+
+    # wells, buried layer and pSD
+    assert (region(layout, tech.NBULAY) ^ cell).is_empty()
+    assert (region(layout, tech.NWELL) ^ (band(0, 0, width, tp.RING_HEIGHT) + upper)).is_empty()
+    assert (region(layout, tech.PSD) ^ band(0, tp.PSD_Y, width, tp.HEIGHT)).is_empty()
+
+    # no device and no cut
+    for layer in (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.VIA1, tech.METAL2, tech.VIA2):
+        assert region(layout, layer).is_empty(), layer
+    assert off_grid(layout) == []
+
+
+@pytest.mark.parametrize("sites", [1, 2, 3, 4, 7])
+def test_cell_without_columns_is_a_fill_of_its_sites(write_stick, sites):
+    assert_fill(compiled(write_stick, FILL.format(sites=sites)), sites)
+
+
+@pytest.mark.parametrize("sites", [1, 2, 4])
+def test_committed_fills(fills, sites):
+    assert fills[sites].top_cell().name == f"alder_fill_{sites}"
+    assert_fill(fills[sites], sites)
+
+
+def test_fill_without_columns_or_sites_fails(write_stick):
+    with pytest.raises(sticks.StickError, match="no columns") as caught:
+        compiled(write_stick, FILL.replace("sites {sites}\n", ""))
+    assert caught.value.line == 0
+
+
+def test_fill_needs_the_strip_ports(write_stick):
+    with pytest.raises(compiler.CompileError, match="VPW must be a port"):
+        compiled(write_stick, FILL.format(sites=2).replace(" VPW", ""))
 
 
 # PMOS WELL PAST THE CELL'S SIDES

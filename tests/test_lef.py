@@ -1,10 +1,12 @@
 import klayout.db as db
 import pytest
 
+from alder import compile as compiler
 from alder import lef
 from alder import stick as sticks
 from alder import tech, template as tp
 from alder.tech import nm
+from conftest import ROOT
 
 
 def read_macro(text):
@@ -155,6 +157,48 @@ def test_via_pads_belong_to_their_pin(abstracts):
     assert "Metal2" not in macro["obs"]
     bottom = min(rect[1] for rect in macro["pins"]["Y"]["layers"]["Metal2"])
     assert bottom < 6 * tp.TRACK - tp.STRIP_WIDTH / 2
+
+
+# FILLS
+@pytest.fixture(scope="module")
+def fill_abstracts(tmp_path_factory):
+    """The LEF text of each committed fill, compiled and written by the command lines, by sites."""
+    out = tmp_path_factory.mktemp("fill_lef")
+    texts = {}
+    for sites in (1, 2, 4):
+        source = ROOT / "cells" / f"alder_fill_{sites}.stick"
+        gds, target = out / f"alder_fill_{sites}.gds", out / f"alder_fill_{sites}.lef"
+        assert compiler.main(["alder.compile", str(source), str(gds)]) == 0
+        assert lef.main(["alder.lef", str(source), str(gds), str(target)]) == 0
+        texts[sites] = target.read_text()
+    return texts
+
+
+@pytest.mark.parametrize("sites", [1, 2, 4])
+def test_fill_is_a_spacer_with_rail_and_strip_pins(fill_abstracts, sites):
+    text = fill_abstracts[sites]
+    macro = read_macro(text)
+    width = round(sites * tp.SITE_WIDTH, 3)
+    assert (macro["name"], macro["class"], macro["site"]) == (f"alder_fill_{sites}", "CORE SPACER", "AlderSite")
+    assert macro["size"] == (width, tp.HEIGHT)
+    assert "  SYMMETRY X Y ;" in text.splitlines()
+    assert list(macro["pins"]) == ["VDD", "VSS", "VPW", "VNW"]
+    assert macro["obs"] == {}
+
+    # rails
+    half = tp.RAIL_WIDTH / 2
+    for net, y, use in (("VDD", tp.HEIGHT, "POWER"), ("VSS", 0.0, "GROUND")):
+        pin = macro["pins"][net]
+        assert (pin["direction"], pin["use"], pin["shape"]) == ("INOUT", use, "ABUTMENT")
+        assert pin["layers"] == {"Metal1": [(0.0, pytest.approx(y - half), width, pytest.approx(y + half))]}
+
+    # strips
+    half = tp.STRIP_WIDTH / 2
+    for net, y, use in (("VPW", tp.VPW_STRIP_Y, "GROUND"), ("VNW", tp.VNW_STRIP_Y, "POWER")):
+        pin = macro["pins"][net]
+        assert (pin["direction"], pin["use"]) == ("INOUT", use)
+        assert "shape" not in pin
+        assert pin["layers"] == {"Metal3": [(0.0, pytest.approx(y - half), width, pytest.approx(y + half))]}
 
 
 # REFUSED INPUT

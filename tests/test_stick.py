@@ -1,7 +1,7 @@
 import pytest
 
 from alder import stick as sticks
-from conftest import STICKS
+from conftest import ROOT, STICKS
 
 # STICK TEXTS
 HEAD = "cell x\nports A:in Y:out VDD VSS VPW VNW\n"         # lines 1 and 2
@@ -137,8 +137,16 @@ def test_file_without_ports(write_stick):
     assert_line(error_of(write_stick, "cell t\ntie VPW VNW\n"), 0, "no 'ports' line")
 
 
-def test_file_without_columns(write_stick):
-    assert_line(error_of(write_stick, "cell t\nports VDD VSS\n"), 0, "no columns")
+@pytest.mark.parametrize("ports", ["VDD VSS", "VDD VSS VPW VNW"])
+def test_file_without_columns_or_sites(write_stick, ports):
+    assert_line(error_of(write_stick, f"cell t\nports {ports}\n"), 0, "no columns")
+
+
+def test_fill_holds_no_columns():
+    stick = sticks.parse("cell f\nports VDD VSS VPW VNW\nsites 3\n")
+    assert (stick.columns, stick.rows, stick.routes, stick.sites) == ([], {}, [], 3)
+    assert stick.fill
+    assert not sticks.parse("cell t\nports VDD VSS VPW VNW\ntie VPW VNW\nsites 3\n").fill
 
 
 # COLUMNS
@@ -172,6 +180,14 @@ def test_committed_sticks_parse(name, ports, kinds):
     assert stick.name == name
     assert stick.ports == ports
     assert [column.kind for column in stick.columns] == kinds
+
+
+@pytest.mark.parametrize("sites", [1, 2, 4])
+def test_committed_fills_parse(sites):
+    stick = sticks.read(ROOT / "cells" / f"alder_fill_{sites}.stick")
+    assert stick.name == f"alder_fill_{sites}"
+    assert stick.ports == ["VDD", "VSS", "VPW", "VNW"]
+    assert (stick.fill, stick.sites) == (True, sites)
 
 
 def test_inverter_directions_and_gates():

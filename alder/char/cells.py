@@ -67,4 +67,4 @@ CELLS = {
 }
 
 # Cells without logic, written into Liberty with their area and supplies only
-PHYSICAL = ["alder_tap_1", "alder_endcap_1"]
+PHYSICAL = ["alder_tap_1", "alder_endcap_1", "alder_fill_1", "alder_fill_2", "alder_fill_4"]

@@ -1,0 +1,13 @@
+# Metal2 on the 0.48 um pitch of the slices' pins, from the row origin; the rest as the platform has it
+set row [lindex [[ord::get_db_block] getRows] 0]
+set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+set origin [expr { double([[$row getBBox] xMin]) / $dbu }]
+set offset [expr { fmod($origin, 0.48) }]
+
+make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
+make_tracks Metal2 -x_offset $offset -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
+make_tracks Metal4 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal5 -x_offset 0.0 -x_pitch 3.48 -y_offset 0.0 -y_pitch 0.48
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

@@ -65,9 +65,14 @@ Cells built
      - 20 sites
      - Divide-by-2, an E-TSPC flip-flop whose QB feeds its data input, with keepers on B and QB.
        Pin CLK (input) and pin Q (output) on Metal2. Described below.
+   * - alder_fill_1, alder_fill_2, alder_fill_4
+     - 1, 2 and 4 sites
+     - No device. Carries the rails, the wells, nBuLay, pSD over the PMOS half and the VPW and
+       VNW strips across a gap in a row (LEF class CORE SPACER). The one- and two-site fills meet
+       the kit's minimum widths of nBuLay and NWell only beside other cells, as the tap does.
 
-A row is laid as end cap, tap, cells, tap and end cap, with taps at most 28 um apart. The slices
-hold no well ties of their own.
+A row is laid as end cap, tap, cells, tap and end cap, with taps at most 28 um apart, and fill in
+every gap. The slices hold no well ties of their own. doc/blocks.rst gives a routed block of them.
 
 alder_dff_1
 -----------

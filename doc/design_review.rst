@@ -3,7 +3,7 @@ Design review findings
 
 These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13) and of a second reading of the plan (R2-1 to R2-5), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
 
-We are at step 4 of the build order in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, and step 4 brings the characteriser, the Liberty of the three corners and the Verilog models with delays. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+We are at step 5 of the build order in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brings the fill slices and the slices block through signoff's routed check. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
 
 Findings of the design review
 -----------------------------
@@ -29,7 +29,7 @@ Findings of the design review
      - On a 2-core machine the full CI run goes past 100 minutes against a limit of 60. The plan's 8-core total of 48 minutes hid this.
      - The budget is held in core-minutes (100 in all), ngspice points are batched in one process per cell and corner, dynamic cells set step_ns, and CI prints each step's wall and CPU time. The architecture plan, section Budget.
      - .ci/run prints the wall and CPU time of each step. A run of .ci/run under ``taskset -c 0,1`` is recorded in the README's table of CI times, and is repeated in each step that adds cost.
-     - Closed for steps 1 to 4. In step 4, the characterisation of three cells at three corners took 5.3 core-minutes in the 2-core run of .ci/run, with one ngspice process per cell and corner and every point batched in it, and the recheck of constraints and pulse widths 0.5 more, within the 6 that three of the fifteen cells may take from the 30 for characterisation (doc/characterisation.rst, section Time). The whole .ci/run under ``taskset -c 0,1`` is in the README. Timed again in each later step that adds cost.
+     - Closed for steps 1 to 5. In step 5, ``taskset -c 0,1 make block`` took 1.4 core-minutes against the block's 5 (doc/blocks.rst). In step 4, the characterisation of three cells at three corners took 5.3 core-minutes in the 2-core run of .ci/run, with one ngspice process per cell and corner and every point batched in it, and the recheck of constraints and pulse widths 0.5 more, within the 6 that three of the fifteen cells may take from the 30 for characterisation (doc/characterisation.rst, section Time). The whole .ci/run under ``taskset -c 0,1`` is in the README. Timed again in each later step that adds cost.
    * - DR-3
      - serious
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
@@ -59,13 +59,13 @@ Findings of the design review
      - The slices have Metal2 pins on a 0.48 um pitch, while the platform's make_tracks puts Metal2 on 0.42 um. Six pins in seven are then off track, and each blocks two tracks.
      - Our own make_tracks with Metal2 at 0.48 um, aligned to the row origin, in the slices block. alder/template.py already holds the 0.48 um Metal2 pin pitch, equal to the site width. The architecture plan, sections Slice template and Blocks.
      - Step 5, the slices block: our make_tracks through signoff's routed check. Step 8 adds the pin-access check on every instance pin of the slices block.
-     - Open until step 5.
+     - Closed for step 5, open until step 8 (pin access). blocks/slices/make_tracks.tcl puts Metal2 on 0.48 um from the row origin, the flow routed the slices block with no violation, and signoff's routed check passed it (KLayout deck clean, lvs 108 devices, signoff 1.6c, 2026-12-20; doc/blocks.rst).
    * - DR-8
      - major
      - OpenROAD's tapcell staggers taps as if neighbouring rows shared a well. With taps 28 um apart, an NMOS beside an end cap in an odd row lies about 27 um from a VPW tie of its own well (LU.b allows 20 um), and the kit's deck accepts the VSS tie across the ring instead.
      - Our own tapcell script, with a tap beside each end cap and taps at most 28 um apart in every row, and alder/welltie.py on the macro and the slices block. alder/template.py already holds the 28 um tap pitch and the 20 um well-tie distance. The architecture plan, section Tap and end cells.
      - Step 5, the slices block: our tapcell script and alder/welltie.py, with unit cases at 19.5 um and 20.5 um and an input that lacks a layer, and a run on the slices block. The run on the macro follows in step 7.
-     - Open until step 5.
+     - Closed for step 5, open until step 7 (macro). blocks/slices/tapcell.tcl places end caps at both ends of every row, a tap beside each and taps 26.88 um apart. alder/welltie.py runs in ``make block`` and gave 13.32 um on the slices block (limit 20 um). tests/test_welltie.py holds the cases at 19.5 and 20.5 um, two wells with unequal distances in both orders, a well with no tie and a GDS without nBuLay. The fault tap_tie_cut, a tap whose VPW tie no longer reaches its strip, is caught by the routed check's lvs (doc/blocks.rst).
    * - DR-9
      - major
      - The kit's pdn.tcl connects only VDD and VSS, with Metal1 followpins and top-metal stripes. The macro's rails and its VNW and VPW pins reach nothing, and signoff's macros and grid checks fail.

@@ -1,5 +1,4 @@
-# Slices block: every row cell of alder-slice, placed and routed on AlderSite by OpenROAD.
-# The Makefile of the repository sets ALDER_ROOT and the copy of the platform (PLATFORM_DIR).
+# The repository's Makefile sets ALDER_ROOT, PLATFORM_DIR (its copy of the platform) and PLACE_SITE.
 export DESIGN_NAME = slices
 export DESIGN_NICKNAME = slices
 export PLATFORM = ihp-sg13g2

@@ -1,5 +1,4 @@
-# Supplies of the slices block: VDD and VSS on the Metal1 rails, VPW and VNW on the Metal3 strips
-# of every row, all four tied by Metal4 stripes that end in block pins.
+# GLOBAL CONNECTIONS
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 add_global_connection -net {VNW} -pin_pattern {^VNW$} -power
@@ -23,6 +22,7 @@ foreach {net offsets} {VPW {1.68 11.76} VNW {5.04 8.40}} {
 }
 
 # STRIPES AND PINS
+# Metal4 ties the rails and the strips of all rows, and each of the four nets ends in a block pin.
 add_pdn_stripe -grid {grid} -layer {Metal4} -width {0.60} -spacing {0.60} -pitch {19.20} -offset {3.00} \
   -nets {VDD VSS VPW VNW} -extend_to_boundary
 add_pdn_connect -grid {grid} -layers {Metal1 Metal4}

@@ -90,17 +90,19 @@ reason, and CI prints that list.
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-20, at commit b619635, which brought
-the characterisation. CPU time is user plus system time of the step and its children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit a9af8a8, which brought
+the slices block. CPU time is user plus system time of the step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 64 s | 62 s | 1.03 | 3 |
-| views (`make views`) | 13 s | 13 s | 0.22 | 2 |
-| test (`make test`: extraction, unit tests, characterisation, recheck and sign-off) | 502 s | 933 s | 15.55 | 64 (extraction 2, unit tests 2, characterisation 30, sign-off 30) |
-| whole run | 579 s | 1008 s | 16.8 | 100 |
+| set-up (`make venvs`) | 61 s | 59 s | 0.99 | 3 |
+| views (`make views`) | 20 s | 21 s | 0.35 | 2 |
+| test (`make test`: extraction, unit tests, characterisation, recheck, slices block and sign-off) | 694 s | 1213 s | 20.2 | 69 (extraction 2, unit tests 2, characterisation 30, slices block 5, sign-off 30) |
+| whole run | 775 s | 1294 s | 21.6 | 100 |
 
-In that run the characterisation's workers counted 321 s of CPU (5.3 core-minutes) for three cells
+In that run the characterisation's workers counted 286 s of CPU (4.8 core-minutes) for three cells
 at three corners, against the 6 that three of the fifteen cells may take. The recheck, which that
-run did not time on its own, took 28 s of CPU in a run by hand. The sign-off's spec check took 267 s, its arcs check 183 s, its logic check 95 s and
-the P_WIR fault 28 s, running side by side.
+run did not time on its own, took 28 s of CPU in a run by hand, and `make block` took 83 s of CPU
+in a run by hand under `taskset -c 0,1` (doc/blocks.rst). The sign-off's spec check took 264 s,
+its arcs check 177 s, the four faults 159 s (two of them build the slices block again), its logic
+check 117 s and its routed check 71 s, running side by side.

@@ -2,16 +2,13 @@ import os
 import sys
 from pathlib import Path
 
+from alder.char.waves import WaveError, at
 from alder.seqraw import rises
 
 SETTLE = 0.35       # share of the period after a rising edge before Q is judged
 GUARD = 0.02        # share of the period left out before the next edge
 RAIL = 0.10         # Q must lie within this share of VDD from its rail
 LEAST_EDGES = 16    # judged edges a run must hold
-
-
-class WaveError(Exception):
-    pass
 
 
 def read_wrdata(path, count):
@@ -40,15 +37,6 @@ def read_wrdata(path, count):
     return waves
 
 
-def value_at(times, values, when):
-    for k in range(1, len(times)):
-        if times[k] >= when:
-            span = times[k] - times[k - 1]
-            share = 0.0 if span == 0 else (when - times[k - 1]) / span
-            return values[k - 1] + share * (values[k] - values[k - 1])
-    raise WaveError(f"no sample at {when:g} s")
-
-
 def judge(clock, data, output, vdd):
     """Margin of Q after each rising edge of CLK, as (bit sampled, margin) per judged edge.
 
@@ -58,7 +46,7 @@ def judge(clock, data, output, vdd):
     results = []
     for edge, following in zip(edges, edges[1:]):
         period = following - edge
-        bit = value_at(*data, edge) > vdd / 2
+        bit = at(*data, edge) > vdd / 2
         start, stop = edge + SETTLE * period, following - GUARD * period
         window = [v for t, v in zip(*output) if start <= t <= stop]
         if not window:

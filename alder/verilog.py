@@ -1,10 +1,11 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from alder import liberty
+from alder.char.config import configuration
+from alder.char.measure import CharError
 
 UNITS = {"ps": 0.001, "ns": 1.0, "us": 1000.0}
 EDGES = {"combinational": "", "rising_edge": "posedge ", "falling_edge": "negedge "}
@@ -215,10 +216,9 @@ def model(cell, source, scale, start=False):
 def starts(config):
     """Cells with a power-up state: the [[cell]] entries of a sign-off configuration that set `start`."""
     try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{config}: can't be read ({error})") from None
-    return [entry["name"] for entry in data.get("cell", []) if entry.get("start")]
+        return [name for name, entry in configuration(config)[1].items() if entry["start"]]
+    except CharError as error:
+        raise ValueError(str(error)) from None
 
 
 def main(argv):

@@ -3,43 +3,14 @@ import os
 import re
 import resource
 import sys
-import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 
 from alder.char import libfile, measure
-from alder.char.cells import CELLS, PHYSICAL, RISE
-from alder.char.measure import LOADS, SLEWS, CharError, Corner
-
-ROOT = Path(__file__).resolve().parents[2]
-
-
-def configuration(path):
-    """Corners, and the start and step_ns of each [[cell]], from a sign-off configuration and its includes."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{path}: can't be read ({error})") from None
-    corners, cells = {}, {}
-    for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
-        more_corners, more_cells = configuration(ROOT / include)
-        corners.update(more_corners)
-        cells.update(more_cells)
-    try:
-        for entry in data.get("corner", []):
-            if "process" in entry:
-                params = entry.get("params", {})
-                if "vpw" not in params:
-                    raise CharError(f"{path}: corner {entry['name']} sets no vpw")
-                corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                                float(entry["temp"]), float(params["vpw"]))
-        for entry in data.get("cell", []):
-            cells[entry["name"]] = {"start": entry.get("start", {}), "step_ns": entry.get("step_ns")}
-    except (KeyError, TypeError, ValueError) as error:
-        raise CharError(f"{path}: a [[corner]] or [[cell]] entry lacks or garbles {error}") from None
-    return corners, cells
-
+from alder.char.cells import CELLS, PHYSICAL
+from alder.char.config import ROOT, configuration
+from alder.char.measure import LOADS, SLEWS, CharError
+from alder.char.ngspice import NgspiceError
 
 def area(cell):
     """Width times height from the cell's committed LEF."""
@@ -92,7 +63,7 @@ def characterise(job):
                          for data in SLEWS] for clock in SLEWS]
                 found.setdefault(search.kind, {})[search.way] = rows
             figures["constraints"] = {cell.data: found}
-    except (CharError, measure.waves.WaveError, measure.NgspiceError, ValueError) as error:
+    except (CharError, measure.waves.WaveError, NgspiceError, ValueError) as error:
         raise CharError(f"{name} at {corner.name}: {error}") from None
     finally:
         if bench:
@@ -132,7 +103,7 @@ def main(argv=None):
                              Path(args.runs) / corner / name))
         with Pool(max(1, min(args.workers, len(jobs)))) as pool:
             results = pool.map(characterise, jobs, chunksize=1)
-    except (CharError, measure.waves.WaveError, measure.NgspiceError, ValueError) as error:
+    except (CharError, measure.waves.WaveError, NgspiceError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from alder.char import stimulus, waves
 from alder.char.cells import FALL, RISE
-from alder.char.ngspice import NgspiceError, Session
+from alder.char.ngspice import Session
 from alder.seqraw import read_raw
 
 SLEWS = (0.02e-9, 0.08e-9, 0.20e-9)     # input transition, 20-80%
@@ -145,7 +145,6 @@ class Bench:
 # ARCS, ENERGY, LEAKAGE AND PIN CAPACITANCE
 @dataclass
 class Event:
-    step: int
     moved: tuple        # (pin, way) of the input edge that starts the step, or None
     switched: list      # (pin, way) of each output edge in the step
     supplied: float     # energy from the supplies over the step's window, J
@@ -206,7 +205,7 @@ def analyse(cell, run, steps, step, slew, vdd):
 
         supplied = waves.integral(run.times, run.supply, begin, end)
         settled = waves.mean(run.times, run.supply, max(begin, end - TAIL * step), end)
-        point.events.append(Event(k, moved[0] if moved else None, [(pin, way) for pin, way, _ in switched],
+        point.events.append(Event(moved[0] if moved else None, [(pin, way) for pin, way, _ in switched],
                                   supplied, end - begin, settled))
         if k == 0:
             continue
@@ -293,7 +292,6 @@ def leakage(bench, point, raw, slew):
 class Constraint:
     kind: str           # Liberty timing_type
     way: int            # the data edge, RISE or FALL
-    clock: int          # the clock edge it is measured from
     steps: tuple        # steps of the run; the data edge is added to them
     anchor: int         # step of that clock edge
     capture: int        # step of the rising clock edge whose output is judged
@@ -308,11 +306,11 @@ def constraints(data):
         return ({"CLK": 0, data: first}, {"CLK": 1}, {"CLK": 0}, {"CLK": 1}, {"CLK": 0})
     return [
         # D falling is captured while CLK is low, so its setup is taken from the rising edge
-        Constraint("setup_rising", FALL, RISE, steps(1), 3, 3, FALL, +1, 1.5),
+        Constraint("setup_rising", FALL, steps(1), 3, 3, FALL, +1, 1.5),
         # D rising is captured only if it rose while CLK was high, so its setup is taken from the falling edge
-        Constraint("setup_falling", RISE, FALL, steps(0), 2, 3, RISE, +1, 0.5),
-        Constraint("hold_rising", FALL, RISE, steps(0), 3, 3, RISE, -1, 0.5),
-        Constraint("hold_rising", RISE, RISE, steps(1), 3, 3, FALL, -1, 0.5),
+        Constraint("setup_falling", RISE, steps(0), 2, 3, RISE, +1, 0.5),
+        Constraint("hold_rising", FALL, steps(0), 3, 3, RISE, -1, 0.5),
+        Constraint("hold_rising", RISE, steps(1), 3, 3, FALL, -1, 0.5),
     ]
 
 

@@ -7,14 +7,13 @@ import tempfile
 from pathlib import Path
 
 from alder import liberty
-from alder.char.__main__ import ROOT, configuration
 from alder.char.cells import CELLS
-from alder.char.measure import FLOOR, LOADS, SLEWS
+from alder.char.config import ROOT, configuration
+from alder.char.measure import FLOOR, LOADS, PUSHOUT, SLEWS, CharError, ports
 from alder.char.ngspice import spiceinit
 
 # Each constraint and pulse width must hold at its Liberty value and fail with 30% less margin
 SHORT = 0.7
-PUSHOUT = 1.10
 PERIOD = 4e-9
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+\d.eE]+)", re.M)
 FAILED = re.compile(r"^\s*\.meas\s+\w+\s+(\w+)\s.*failed!", re.M | re.I)
@@ -37,13 +36,14 @@ def ramp_points(start, edges, vdd, slew):
 def simulate(cell, corner, netlist, sources, stop, measures, folder, start=None):
     """Measured values of one plain ngspice deck in batch mode."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    names = re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
-    if not names:
-        raise RecheckError(f"{netlist}: no .subckt {cell.name}")
+    try:
+        names = " ".join(ports(netlist, cell.name)).lower()
+    except CharError as error:
+        raise RecheckError(str(error)) from None
     lines = [f"* recheck of {cell.name}",
              f".lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
              f".include {Path(netlist).resolve()}", f".temp {corner.temp}",
-             f"xdut {names.group(1).lower()} {cell.name}",
+             f"xdut {names} {cell.name}",
              f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", f"vvpw vpw 0 {corner.vpw}", f"vvnw vnw 0 {corner.vdd}"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({points})" for pin, points in sources.items()]
     lines += [f"c{pin.lower()} {pin.lower()} 0 {LOADS[0]:g}" for pin in cell.outputs]

@@ -343,10 +343,75 @@ at most between samples, and the least level from the raw points. It fails the r
 figures disagree (sequence_ok exactly, q1b_high_min within 0.01).
 
 The specification rows judge the bench at 1 GHz with VPW -0.6, 0 and +0.3 V (div3_sequence), at
-ss with 0.9 V and 250 MHz (div3_sequence_low_supply) and at 100 MHz with VPW 0 and +0.3 V
-(div3_sequence_slow_clock). In ``signoff run signoff/alder.toml`` with signoff 1.6c on 2026-12-20,
-on the sizes above, sequence_ok was 1 at all 17 points. The stretch row div3_q1b_margin (at least
-0.8 at 1 GHz) read 0.857 at tt, 0.845 at ss and 0.864 at ff, the least over the three VPW values.
+0.9 V and 250 MHz with the same three VPW (div3_sequence_low_supply) and at 100 MHz with VPW 0 and
++0.3 V (div3_sequence_slow_clock), each at tt, ss and ff. The project row pwir_low_supply in
+signoff/alder.toml runs the bench at ss alone, 0.9 V and 250 MHz, with VPW 0 and +0.3 V, for the
+P_WIR fault below. In ``signoff run signoff/alder.toml --only spec -v`` with signoff 1.6c on
+2026-12-21, on the sizes above, sequence_ok was 1 at all 9 points of div3_sequence, all 6 of
+div3_sequence_slow_clock and both of pwir_low_supply, and 0 at 5 of the 9 points of
+div3_sequence_low_supply (next section). The stretch row div3_q1b_margin (at least 0.8 at 1 GHz)
+read 0.857 at tt, 0.845 at ss and 0.864 at ff, the least over the three VPW values.
+
+Low supply
+~~~~~~~~~~
+
+A ratioed stage fails on the ratio of its two devices as well as on speed, so the sequence at
+0.9 V is judged at every corner. The first sizing holds it at ss but loses it at tt with VPW 0 and
++0.3 V and at ff with every VPW. Forward bias at low supply is the mode the macro is meant to use
+for speed, so these are faults of the first sizing, not of the bench. signoff/pending lists each
+failing point with its values, and the divider keeps these sizes until the sizing script of step 6
+(architecture plan, section Energy) sizes it again with every point below among its points.
+
+The table gives seq3 at 0.9 V and 250 MHz on the extracted netlist, from ``signoff sim
+signoff/alder.toml seq3 --corner C --at vdd=0.9 --at fin=2.5e8 --at vpw=-0.6,0,0.3`` at tt, ss
+and ff, the same at tt with ``--at temp=-40``, and ``signoff sim signoff/skew.toml seq3`` with the
+same points at sf_low_cold and fs_low_cold, whose 1.08 V the ``--at vdd=0.9`` replaces. All ran with
+signoff 1.6c on 2026-12-21. Each cell gives sequence_ok and q1b_high_min. The first three rows are
+points of the locked row div3_sequence_low_supply, and the last three are bench conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - models
+     - temperature
+     - VPW -0.6 V
+     - VPW 0 V
+     - VPW +0.3 V
+   * - tt
+     - 25 C
+     - 1, 0.849
+     - 0, 0.654
+     - 0, 0.742
+   * - ss
+     - 125 C
+     - 1, 0.855
+     - 1, 0.846
+     - 1, 0.839
+   * - ff
+     - -40 C
+     - 0, 0.629
+     - 0, 0.821
+     - 0, 0.795
+   * - tt
+     - -40 C
+     - 0, 0.832
+     - 0, 0.778
+     - 0, 0.760
+   * - sf
+     - -40 C
+     - 0, 0.856
+     - 0, 0.848
+     - 0, 0.815
+   * - fs
+     - -40 C
+     - 0, 0.776
+     - 0, 0.744
+     - 0, 0.731
+
+Every point that loses the sequence is cold or at tt without reverse bias. q1b_high_min stays
+above 0.62 at each of them, so in the cycles that the bench reads as state 11 Q1B_INNER stays well
+above half of VDD. The runs were not taken further to find which stage loses the state.
 
 Three more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
 
@@ -357,10 +422,12 @@ Three more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
 - At ff, 125 C, 1.32 V, VPW +0.3 V and 100 MHz (``--corner ff --at temp=125 --at fin=1e8 --at
   vpw=0.3``) sequence_ok was 1 and q1b_high_min 0.868.
 - The fault pwir_wire of signoff/alder.toml replaces P_WIR by a wire in the stick diagram and the
-  schematic (tests/faults/pwir_wire.patch). In signoff's fault run the sequence survived at ss,
-  0.9 V and 250 MHz, with sequence_ok 1 and q1b_high_min 0.846 at VPW 0 V and 0.839 at +0.3 V.
-  The row div3_sequence_low_supply therefore does not catch the fault, and signoff/pending lists
-  it as a miss.
+  schematic (tests/faults/pwir_wire.patch). The paper's argument for P_WIR is about low supply, and
+  the slow corner is where a held node has the least margin, so the fault must fail the project row
+  pwir_low_supply (seq3 at ss alone, 0.9 V and 250 MHz). With div3_sequence_low_supply at every
+  corner, a failure at tt or ff would count as a catch that says nothing of ss. In signoff's fault
+  run of 2026-12-20 the sequence survived at ss, 0.9 V and 250 MHz, with sequence_ok 1 and
+  q1b_high_min 0.846 at VPW 0 V and 0.839 at +0.3 V, so signoff/pending lists the fault as a miss.
 
 signoff/skew.toml adds the kit's skewed models as corners for bench runs by hand (design review
 R2-3): sf and fs, each at 1.08 V and 1.32 V and at -40 C and 125 C. ``signoff sim

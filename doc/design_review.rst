@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13) and of a second reading of the plan (R2-1 to R2-5), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
+These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13), of a second reading of the plan (R2-1 to R2-5), of the review after the first cells (RC-1, RC-2) and of the review after the central cells (CC-1, CC-2, and E-1 to E-6 on the changed plan), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
 
-We are at step 5 of the build order in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brings the fill slices and the slices block through signoff's routed check. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+The build order is in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brought the fill slices and the slices block through signoff's routed check. The review after the central cells added step 6, which measures the energy of the central cells against the kit's divider and sizes them for energy with a kept script before the rest of the set is drawn, and every later step moved down by one. We are at the start of step 6. Its first part repairs what that review found in the specification and the faults (the low-supply row at every corner, the project row pwir_low_supply and the tables below), and none of its energy work has landed yet. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
 
 Findings of the design review
 -----------------------------
@@ -22,7 +22,7 @@ Findings of the design review
      - serious
      - The benches printed figures under names that the locked specification did not read, and the goals divided bench figures, which goals cannot see. Every run would have ended in SIGNOFF FAIL. The kit's divider also cannot divide at 2 GHz at ss.
      - The specification was rewritten. Benches print exactly the locked names, energy is taken at 1 GHz, goals divide specification rows, and two binding ref3 rows bound the reference measurement around a schematic-level simulation (2.75 to 3.0 GHz, 88 fJ). The architecture plan, section Benches and studies.
-     - ``signoff run --only spec,goals`` in each step that adds a bench (seq3 in step 3, seq12 in step 7, ref3 and standby in step 9). The build order gives fmax3 no step of its own.
+     - ``signoff run --only spec,goals`` in each step that adds a bench (seq3 in step 3, fmax3, ref3 and standby in step 6, seq12 in step 8).
      - Closed for seq3. benches/seq3.sp prints exactly sequence_ok and q1b_high_min, and ``signoff run`` judges div3_sequence, div3_sequence_low_supply, div3_sequence_slow_clock and div3_q1b_margin with them. Its post script, alder/seqraw.py, works out both figures a second way from the raw waveform (the state by counting the crossings of Q1B and Q2B, the least level of Q1B_INNER from the raw points) and fails the run when they disagree, so every run of the bench is compared. tests/test_seqraw.py holds its cases (29 good cycles, a pulse 1 mV under and over VDD/2, a glitch between samples, two unequal least levels in both orders, a run one edge short, missing, garbled and truncated raw files in both formats, and a raw file that ngspice writes). seq12, fmax3, ref3 and standby do not exist yet, and their rows stand in signoff/pending.
    * - DR-2
      - serious
@@ -34,56 +34,56 @@ Findings of the design review
      - serious
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
      - Specification rows at 100 MHz with forward bias at every corner, a standby bench with the clock parked under reverse bias, step_ns on dynamic cells, and a static-fed variant (alder_div3s_1) if the paper's topology loses Q1b. The architecture plan, section The wired divide-by-3.
-     - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 9 (the standby bench).
-     - Closed for step 3, open until step 9 (standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists. The leakage in the Liberty of step 4 (doc/characterisation.rst) shows how large the standby case is: with the clock parked, the DC operating point of alder_div3w_1 draws up to 0.23 mW at tt through its ratioed stages, and the running cell up to 0.51 mW in one state, against the 1 nA of the stretch row div3_standby.
+     - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 6 (the standby input and its bench).
+     - Closed for step 3, open until step 6 (standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists. The leakage in the Liberty of step 4 (doc/characterisation.rst) shows how large the standby case is: with the clock parked, the DC operating point of alder_div3w_1 draws up to 0.23 mW at tt through its ratioed stages, and the running cell up to 0.51 mW in one state, against the 1 nA of the stretch row div3_standby.
    * - DR-4
      - major
      - With a guard band of 2.2 um, a kit cell abutting the macro puts its NWell 1.96 um (side) or 1.81 um (top) from our nBuLay, against NBL.d of 2.2 um. Two mirrored kit rows generate nBuLay 2.96 um from ours, against NBL.c of 3.2 um. The default macro halo of 40 um hides both.
      - A guard band of 3.36 um around the rows, holding the P+ substrate tie ring on VSS. The architecture plan, section Macro.
-     - DRC of the front-end block, with kit rows placed as close to the macro as the flow allows. Step 8, the front-end block.
-     - Open until step 8.
+     - DRC of the front-end block, with kit rows placed as close to the macro as the flow allows. Step 9, the front-end block.
+     - Open until step 9.
    * - DR-5
      - major
      - Pins on a 3.36 um grid from the origin fall off the routing grid when the macro is flipped (MY, MX or R180) and its size is only a multiple of 0.48 um. A macro 22.08 um wide puts them 0.24 um off the 0.42 um tracks.
      - The macro's width and height are multiples of 3.36 um. The architecture plan, section Macro.
-     - The pin-access check on the placed DEF in all four orientations. Step 8, the pin-access check.
-     - Open until step 8.
+     - The pin-access check on the placed DEF in all four orientations. Step 9, the pin-access check.
+     - Open until step 9.
    * - DR-6
      - major
      - A planted pin moved by 0.1 um leaves a track exactly on the edge of the 0.20 um pin, so whether the fault is caught depends on float rounding and on the pin's width.
      - The check works in integer nanometres on the pin shrunk on each side by half a Via2 plus its enclosure, and the fault moves the pin by 0.21 um. The architecture plan, sections Blocks and Faults.
-     - Unit cases with a pin on track, 5 nm off, 0.21 um off and a garbled LEF, and the Metal2 pin [[fault]]. Step 8, the pin-access check and its fault.
-     - Open until step 8.
+     - Unit cases with a pin on track, 5 nm off, 0.21 um off and a garbled LEF, and the Metal2 pin [[fault]]. Step 9, the pin-access check and its fault.
+     - Open until step 9.
    * - DR-7
      - major
      - The slices have Metal2 pins on a 0.48 um pitch, while the platform's make_tracks puts Metal2 on 0.42 um. Six pins in seven are then off track, and each blocks two tracks.
      - Our own make_tracks with Metal2 at 0.48 um, aligned to the row origin, in the slices block. alder/template.py already holds the 0.48 um Metal2 pin pitch, equal to the site width. The architecture plan, sections Slice template and Blocks.
-     - Step 5, the slices block: our make_tracks through signoff's routed check. Step 8 adds the pin-access check on every instance pin of the slices block.
-     - Closed for step 5, open until step 8 (pin access). blocks/slices/make_tracks.tcl puts Metal2 on 0.48 um from the row origin, the flow routed the slices block with no violation, and signoff's routed check passed it (KLayout deck clean, lvs 108 devices, signoff 1.6c, 2026-12-20; doc/blocks.rst).
+     - Step 5, the slices block: our make_tracks through signoff's routed check. Step 9 adds the pin-access check on every instance pin of the slices block.
+     - Closed for step 5, open until step 9 (pin access). blocks/slices/make_tracks.tcl puts Metal2 on 0.48 um from the row origin, the flow routed the slices block with no violation, and signoff's routed check passed it (KLayout deck clean, lvs 108 devices, signoff 1.6c, 2026-12-20; doc/blocks.rst).
    * - DR-8
      - major
      - OpenROAD's tapcell staggers taps as if neighbouring rows shared a well. With taps 28 um apart, an NMOS beside an end cap in an odd row lies about 27 um from a VPW tie of its own well (LU.b allows 20 um), and the kit's deck accepts the VSS tie across the ring instead.
      - Our own tapcell script, with a tap beside each end cap and taps at most 28 um apart in every row, and alder/welltie.py on the macro and the slices block. alder/template.py already holds the 28 um tap pitch and the 20 um well-tie distance. The architecture plan, section Tap and end cells.
-     - Step 5, the slices block: our tapcell script and alder/welltie.py, with unit cases at 19.5 um and 20.5 um and an input that lacks a layer, and a run on the slices block. The run on the macro follows in step 7.
-     - Closed for step 5, open until step 7 (macro). blocks/slices/tapcell.tcl places end caps at both ends of every row, a tap beside each and taps 26.88 um apart. alder/welltie.py runs in ``make block`` and gave 13.32 um on the slices block (limit 20 um). tests/test_welltie.py holds the cases at 19.5 and 20.5 um, two wells with unequal distances in both orders, a well with no tie and a GDS without nBuLay. The fault tap_tie_cut, a tap whose VPW tie no longer reaches its strip, is caught by the routed check's lvs (doc/blocks.rst).
+     - Step 5, the slices block: our tapcell script and alder/welltie.py, with unit cases at 19.5 um and 20.5 um and an input that lacks a layer, and a run on the slices block. The run on the macro follows in step 8.
+     - Closed for step 5, open until step 8 (macro). blocks/slices/tapcell.tcl places end caps at both ends of every row, a tap beside each and taps 26.88 um apart. alder/welltie.py runs in ``make block`` and gave 13.32 um on the slices block (limit 20 um). tests/test_welltie.py holds the cases at 19.5 and 20.5 um, two wells with unequal distances in both orders, a well with no tie and a GDS without nBuLay. The fault tap_tie_cut, a tap whose VPW tie no longer reaches its strip, is caught by the routed check's lvs (doc/blocks.rst).
    * - DR-9
      - major
      - The kit's pdn.tcl connects only VDD and VSS, with Metal1 followpins and top-metal stripes. The macro's rails and its VNW and VPW pins reach nothing, and signoff's macros and grid checks fail.
      - The macro exposes VDD, VSS and VNW as Metal4 stripes and VPW0 to VPW3 on Metal3. The front-end block has its own power grid, with the bias nets as block ports. The architecture plan, sections Macro and Blocks.
-     - The layout group of the front-end block's sign-off. Step 8, the front-end block.
-     - Open until step 8.
+     - The layout group of the front-end block's sign-off. Step 9, the front-end block.
+     - Open until step 9.
    * - DR-10
      - major
      - signoff also times a block at fast_1p32V_m40C, and the macro had only tt and ss views. A derated tt view would read min-delay paths about 34% slow (the kit's dfrbp_1 runs at 0.67 times its tt delay at ff).
      - ff (1.32 V, -40 C) is a locked corner of the library from the start, and it stands in signoff/alder.limits.toml now. The architecture plan, section Corners and characterisation.
-     - The liberty and arcs checks at ff, for the cells in step 4 and for the macro in step 7, and a check by hand that the macro's ratio of clock-to-output delay at ff to tt is near 0.67.
-     - Closed for the cells in step 4. lib/alder_ff.lib passes the liberty check and every delay, slew, pin capacitance and compared leakage item of the arcs check at ff (``signoff run``, signoff 1.6c, 2026-12-20), and Q of alder_dff_1 misses one energy item there, listed in signoff/pending. At the centre of each table the ff delay is 0.48 to 0.67 times tt (tests/test_char_checks.py holds it between 0.4 and 0.8). Open for the macro until step 7.
+     - The liberty and arcs checks at ff, for the cells in step 4 and for the macro in step 8, and a check by hand that the macro's ratio of clock-to-output delay at ff to tt is near 0.67.
+     - Closed for the cells in step 4. lib/alder_ff.lib passes the liberty check and every delay, slew, pin capacitance and compared leakage item of the arcs check at ff (``signoff run``, signoff 1.6c, 2026-12-20), and Q of alder_dff_1 misses one energy item there, listed in signoff/pending. At the centre of each table the ff delay is 0.48 to 0.67 times tt (tests/test_char_checks.py holds it between 0.4 and 0.8). Open for the macro until step 8.
    * - DR-11
      - major
      - The tiler was to write the macro's Liberty from its GDS and LEF alone. Its clock-to-output arcs would have come from no simulation.
      - The macro is characterised from its extracted netlist at every corner, like any cell. The architecture plan, section Macro.
-     - The liberty and arcs checks on alder_div12x4. Step 7, the macro.
-     - Open until step 7.
+     - The liberty and arcs checks on alder_div12x4. Step 8, the macro.
+     - Open until step 8.
    * - DR-12
      - none
      - A slice without well ties was expected to fail LVS with floating bodies.
@@ -94,8 +94,8 @@ Findings of the design review
      - note
      - The body effect of sg13_lv_nmos is modest (-41 mV at +0.3 V and +61 mV at -0.6 V, at tt and 25 C), which bounds what the bias can gain. No fault.
      - The plan states the figures, and the study reports the measured gains against them. The architecture plan, section Devices and supplies.
-     - The bias study. Step 9, the study against the kit's divider.
-     - Open until step 9.
+     - The bias study. Step 10, the study against the kit's divider.
+     - Open until step 10.
 
 Second review of the plan
 -------------------------
@@ -114,22 +114,22 @@ A later reading of the plan and the specification found five more cases. Nothing
    * - R2-1
      - At 100 MHz input the second divide-by-2 of a channel runs at one sixth of the input rate, so it must hold its dynamic nodes for about 30 ns. That is six times longer than any specification row tests.
      - alder_div2_1 keeps its state through such phases, with keepers or static storage. seq12 also runs at 100 MHz with VPW at +0.3 V at every corner.
-     - Step 3 (alder_div2_1) and step 7 (seq12).
-     - Open for seq12. alder_div2_1 holds A low while QB is 1, keeps B with two pMOS in series gated by A and QB, and keeps QB with a weak inverter from Q. benches/div2_hold.sp gave q_toggles_ok 1 with 30 ns at each clock level at tt, ss, ff, ff at 125 C and the eight skewed corners of signoff/skew.toml, with VPW -0.6 and +0.3 V, on the extracted netlist (doc/cells.rst gives the commands). Listed in signoff/pending.
+     - Step 3 (alder_div2_1) and step 8 (seq12).
+     - Open for seq12. alder_div2_1 holds A low while QB is 1, keeps B with two pMOS in series gated by A and QB, and keeps QB with a weak inverter from Q. benches/div2_hold.sp gave q_toggles_ok 1 with 30 ns at each clock level at tt, ss, ff, ff at 125 C and the eight skewed corners of signoff/skew.toml, with VPW -0.6 and +0.3 V, on the extracted netlist (doc/cells.rst gives the commands). Step 6 replaces alder_div2_1 by a TSPC toggle flip-flop, which div2_hold then runs at the same points in project rows of its own (E-6). Listed in signoff/pending.
    * - R2-2
      - No parked clock level removes the ratioed current of the wired divide-by-3 in every state. Whichever level the clock is parked at, some state of the counter leaves a ratioed stage conducting.
      - The standby bench measures the settled current after stopping in each of the three states. The cell needs a standby input that switches off the supply path of the dynamic stages and clamps the inputs of the output buffers, or the standby row stays open.
-     - Step 9, the standby bench.
+     - Step 6, the standby input and its bench.
      - Open, not built yet. Listed in signoff/pending.
    * - R2-3
      - The ratioed stages are sized only at tt, ss and ff, where NMOS and PMOS move together. A ratioed stage is most at risk when they move apart.
      - seq3 and seq12 also run with the kit's skewed models (sf and fs) at the extremes of supply, temperature and VPW, as bench conditions.
-     - Step 3 (seq3) and step 7 (seq12).
+     - Step 3 (seq3) and step 8 (seq12).
      - Open for seq12. signoff/skew.toml adds sf and fs at 1.08 and 1.32 V and at -40 and 125 C as corners for ``signoff sim``. seq3 gave sequence_ok 1 at all 32 points (VPW -0.6 and +0.3 V, 1 GHz and 100 MHz) on the extracted netlist. Listed in signoff/pending.
    * - R2-4
      - The lowest input frequency is never tested on fast silicon when hot, where leakage drains the dynamic nodes fastest. The ff corner runs at -40 C.
      - seq3 and seq12 also run at ff, 125 C, 1.32 V, VPW at +0.3 V and 100 MHz, and the dynamic nodes are sized for this point.
-     - Step 3 (seq3) and step 7 (seq12).
+     - Step 3 (seq3) and step 8 (seq12).
      - Open for seq12. seq3 gave sequence_ok 1 and q1b_high_min 0.868 at this point on the extracted netlist (``signoff sim signoff/alder.toml seq3 --corner ff --at temp=125 --at fin=1e8 --at vpw=0.3``, signoff 1.6c, 2026-12-20). alder_dff_1 misses it. Listed in signoff/pending.
    * - R2-5
      - The plan's only limit on VNW was that it stay at or above VPW and VSS. That allows VNW below VDD at power-up, which forward-biases the source junction of every PMOS.
@@ -188,3 +188,92 @@ Eight layout faults were drawn at random on the tap and the end cap, and six wer
      - A pin purpose goes on no mask, and the rail's drawn Metal1 is unchanged. The LEF writer takes pins from the pin shapes under each label and refuses a label on no pin shape, so a tap built from its stick diagram cannot lose the shape.
    * - One of the 17 contacts of the end cap's substrate tie deleted.
      - The substrate tie carries almost no current, and 16 contacts in parallel still tie the substrate to VSS.
+
+Second fault draw
+~~~~~~~~~~~~~~~~~
+
+After the central cells, review drew ten layout faults at random over alder_dff_1, alder_div3w_1,
+alder_div2_1 and one fill slice, and drc, lvs or abutment caught eight of the ten. The two
+survivors below are harmless for the same reason as the end cap's, a contact in parallel with
+others on the same diffusion and Metal1.
+
+Both survivors were planted again in a scratch clone of main, by deleting the one contact from the
+compiled GDS, and ``signoff run signoff/alder.toml --only drc,lvs,abutment -v`` (signoff 1.6c,
+2026-12-21) passed every item, with 8 devices of alder_dff_1 and 14 of alder_div2_1 matched in lvs.
+The other eight faults of the draw were not run again, and neither planted cell was extracted or
+simulated, so the added drain resistance was not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Why it survives
+   * - One of the two contacts on the drain column of the output pMOS of alder_dff_1 (net Q) deleted, the upper one at x 4.29 um, y 4.24 um.
+     - The other contact joins the same P+ diffusion to the same Metal1, so Q keeps its connection. lvs compares devices and nets, not contact counts.
+   * - One of the four contacts on the drain column of the CLK precharge pMOS of alder_div2_1 (node B) deleted, the top one at x 4.23 um, y 4.88 um.
+     - Three contacts remain on the same diffusion and Metal1. Step 6 redraws alder_div2_1 as a TSPC toggle flip-flop, so this column will change.
+
+Review after the central cells
+------------------------------
+
+After step 5, a review measured the landed dividers against the kit's divider and found two faults of the plan and of the first sizing (CC-1 and CC-2). One reviewer then read the changed plan and found E-1 to E-6. Design review of the architecture (section Review after the central cells) gives each case in full. That review gave no severity to CC-1 and CC-2, so both are graded here. The figures in CC-1 are the review's own and were not measured by a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - CC-1
+     - serious
+     - On the extracted alder_div3w_1 at tt, 1.2 V and VPW 0, the divider took 171 fJ per input cycle at 1 GHz and 186 uW at 100 MHz, against 88 fJ and 8.9 uW for the kit's divide-by-3 of two sg13g2_dfrbp_1 and an sg13g2_and2_1 at schematic level. About three quarters of it is current through ratioed stages while both of their devices are on. The E-TSPC alder_div2_1 took 217 fJ per cycle at 333 MHz and about 150 uA held with CLK low, where a trial TSPC toggle flip-flop took 7.5 fJ and below 1 nA.
+     - Step 6 measures both dividers the same way with the ref3 and fmax3 benches, alder_div2_1 becomes a TSPC toggle flip-flop with no ratioed stage, and a kept sizing script sizes the E-TSPC cells for energy. alder_div3w_1 keeps the paper's topology, and alder_div3t_1 joins the rest of the set as the low-power divider. The architecture plan, section Energy.
+     - Step 6: the reference divider with the ref3 and fmax3 benches and an energy table, the TSPC alder_div2_1 with its energy and held-current bench, the sizing script, and alder_div3w_1 and alder_dff_1 sized by it. Step 7 for alder_div3t_1.
+     - Open until step 6. No bench of the project measures energy yet. signoff/pending lists the benches, the new alder_div2_1, the script and alder_div3t_1.
+   * - CC-2
+     - serious
+     - At 0.9 V and 250 MHz the first sizing of alder_div3w_1 lost the sequence at tt with VPW 0 and +0.3 V and at ff (-40 C) with every VPW. The locked row div3_sequence_low_supply ran only at ss (125 C), where the sequence held, so no run showed it.
+     - div3_sequence_low_supply runs at every corner with VPW -0.6, 0 and +0.3 V, and the sizing script of step 6 takes these points. The architecture plan, section Energy.
+     - The locked row in every ``signoff run``, and the sizing of alder_div3w_1 in step 6.
+     - Open until step 6. The row runs at every corner now. ``signoff run signoff/alder.toml --only spec -v`` (signoff 1.6c, 2026-12-21) gave sequence_ok 0 at 5 of its 9 points, and seq3 also lost the sequence at 0.9 V with the tt, sf and fs models at -40 C (doc/cells.rst, section Low supply). Each failing point stands in signoff/pending with its values, and the design is not changed before step 6.
+   * - E-1
+     - serious
+     - With div3_sequence_low_supply at every corner, the fault pwir_wire would count as caught by a failure at tt or ff, which is not the slow corner that the fault is about.
+     - The fault fails the project row pwir_low_supply (seq3 at ss alone, 0.9 V, 250 MHz, VPW 0 and +0.3 V), and its miss stays until that row fails. The architecture plan, section Faults.
+     - The fault pwir_wire in signoff/alder.toml with fails = "spec:pwir_low_supply", run in every ``signoff run``.
+     - Fixed in the configuration. pwir_low_supply passes on the design (sequence_ok 1 at both points, ``signoff run signoff/alder.toml --only spec -v``, signoff 1.6c, 2026-12-21). With the wire the sequence still holds there (doc/cells.rst), so the fault stays a miss in signoff/pending.
+   * - E-2
+     - serious
+     - Sizing on schematics with lumped wiring passed sizings of alder_div3w_1 and alder_dff_1 that failed after extraction (Q2B crossed VDD/2 557 to 561 ps after the edge against a sample at 500 ps, and a q_margin of 0.455), partly from coupling to CLK.
+     - The sizing script keeps coupling to CLK apart from capacitance to ground, holds margins beyond each row, and accepts a sizing only after compiling it, extracting it with ``signoff extract`` and passing every point on the extracted netlist, repeating until the node capacitances settle. The architecture plan, section Energy.
+     - Step 6, the sizing script with its tests (a candidate just past a point's limit, a failing simulation, a garbled netlist) and its runs on alder_div2_1, alder_div3w_1 and alder_dff_1.
+     - Open until step 6. Listed in signoff/pending.
+   * - E-3
+     - serious
+     - The CLK pin of alder_div3w_1 (24 fF, about 35 fJ per cycle) sat outside energy_fj, while the kit's clock inverters sit inside sg13g2_dfrbp_1 and count in its energy. A load on the divider's supply would also count as the divider's.
+     - Both benches drive CLK through the same CMOS inverter on a supply of its own and give every load its own supply. clock_fj is checked against the pin capacitance times VDD squared, and a project goal compares energy_fj plus clock_fj. The architecture plan, section Energy.
+     - Step 6, the ref3 and fmax3 benches with their second reading from the raw waveform, the project rows on clock_fj and the project goal.
+     - Open until step 6. Listed in signoff/pending.
+   * - E-4
+     - major
+     - The standby input adds series devices to every ratioed fight, but it was to be chosen after the sizing, the macro and the front-end block.
+     - The standby input is chosen in step 6 with a reviewer of its own, before alder_div3w_1 is sized, and the sizing runs with it in place. The macro's ports gain STBY0 to STBY3. The architecture plan, sections The wired divide-by-3 and Macro.
+     - Step 6, the standby input with benches/standby.sp for the row div3_standby, then the sizing of alder_div3w_1 with STBY held low.
+     - Open until step 6. Listed in signoff/pending (div3_standby and R2-2).
+   * - E-5
+     - major
+     - The plan had no exit if no sizing of the paper's topology meets every point.
+     - The sizing script first looks for any sizing that passes every point, with no energy term. If none exists, alder_div3w_1 keeps the best sizing found with each failing point in signoff/pending, the build goes on, and the misses block a release. The architecture plan, section Energy.
+     - Step 6, the sizing runs on alder_div3w_1 and alder_dff_1.
+     - Open until step 6. The low-supply misses of CC-2 already follow this rule.
+   * - E-6
+     - minor
+     - The 30 ns hold of the new divide-by-2 was checked only by hand, in runs of div2_hold with ``signoff sim``.
+     - Project rows on div2_hold at 16.7 MHz and 333 MHz, VPW -0.6 and +0.3 V, at every corner and at ff with 125 C.
+     - Step 6, the project rows in signoff/alder.toml with the TSPC alder_div2_1.
+     - Open until step 6. Listed in signoff/pending.

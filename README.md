@@ -75,7 +75,9 @@ wired divide-by-3 `alder_div3w_1` and the divide-by-2 `alder_div2_1` pass the si
 pex, lef and abutment checks, and the three slices pass original and logic. The seq3 bench
 (`benches/seq3.sp`) runs the divide-by-3 on its extracted netlist for the specification rows
 div3_sequence, div3_sequence_low_supply and div3_sequence_slow_clock, and the div2_hold bench runs
-the divide-by-2 with long clock phases. doc/cells.rst gives the circuits, their operating
+the divide-by-2 with long clock phases. The divider's first sizing loses its sequence at 0.9 V at
+tt and ff, so div3_sequence_low_supply stands in `signoff/pending` until the sizing of step 6 of
+the build order. doc/cells.rst gives the circuits, their operating
 conditions and their bench results. The three slices have Liberty views at tt, ss and ff
 (`lib/`), which pass the sign-off's liberty check and its arcs check but for three energy items,
 and Verilog models with delays from the tt tables (`verilog/`); doc/characterisation.rst gives

@@ -246,7 +246,7 @@ After step 5, a review measured the landed dividers against the kit's divider an
      - With div3_sequence_low_supply at every corner, the fault pwir_wire would count as caught by a failure at tt or ff, which is not the slow corner that the fault is about.
      - The fault fails the project row pwir_low_supply (seq3 at ss alone, 0.9 V, 250 MHz, VPW 0 and +0.3 V), and its miss stays until that row fails. The architecture plan, section Faults.
      - The fault pwir_wire in signoff/alder.toml with fails = "spec:pwir_low_supply", run in every ``signoff run``.
-     - Fixed in the configuration. pwir_low_supply passes on the design (sequence_ok 1 at both points, ``signoff run signoff/alder.toml --only spec -v``, signoff 1.6c, 2026-12-21). With the wire the sequence still holds there (doc/cells.rst), so the fault stays a miss in signoff/pending.
+     - Fixed in the configuration. pwir_low_supply passes on the design (sequence_ok 1 at both points, ``signoff run signoff/alder.toml --only spec -v``, signoff 1.6c, 2026-12-21). The patch of the fault drew no wire in the layout until now, so its runs had simulated the unchanged divider. It now joins both diffusions of P_WIR on Metal1, and tests/test_faults.py checks this in the compiled layout. With the wire the sequence still holds at ss (q1b_high_min 0.822 and 0.810, doc/cells.rst), so the fault stays a miss in signoff/pending.
    * - E-2
      - serious
      - Sizing on schematics with lumped wiring passed sizings of alder_div3w_1 and alder_dff_1 that failed after extraction (Q2B crossed VDD/2 557 to 561 ps after the edge against a sample at 500 ps, and a q_margin of 0.455), partly from coupling to CLK.

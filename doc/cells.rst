@@ -413,7 +413,7 @@ Every point that loses the sequence is cold or at tt without reverse bias. q1b_h
 above 0.62 at each of them, so in the cycles that the bench reads as state 11 Q1B_INNER stays well
 above half of VDD. The runs were not taken further to find which stage loses the state.
 
-Three more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
+Two more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
 
 - seq3 at 50 MHz holds each level of CLK for 10 ns (``signoff sim signoff/alder.toml seq3
   --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``). sequence_ok was 1 at each VPW, with
@@ -421,30 +421,35 @@ Three more runs on the extracted netlist, with signoff 1.6c on 2026-12-20:
   the static-fed variant alder_div3s_1 is not drawn.
 - At ff, 125 C, 1.32 V, VPW +0.3 V and 100 MHz (``--corner ff --at temp=125 --at fin=1e8 --at
   vpw=0.3``) sequence_ok was 1 and q1b_high_min 0.868.
-- The fault pwir_wire of signoff/alder.toml replaces P_WIR by a wire in the stick diagram and the
-  schematic (tests/faults/pwir_wire.patch). The paper's argument for P_WIR is about low supply, and
-  the slow corner is where a held node has the least margin, so the fault must fail the project row
-  pwir_low_supply (seq3 at ss alone, 0.9 V and 250 MHz). With div3_sequence_low_supply at every
-  corner, a failure at tt or ff would count as a catch that says nothing of ss. The patch joins
-  the two diffusions of P_WIR with Metal1 in the stick diagram, and the schematic keeps the pMOS
-  with both diffusions on Q1B_INNER, so lvs passes and the extracted netlist that the row simulates
-  holds the wire. In ``signoff run signoff/alder.toml --only faults --items=pwir_wire -v``
-  (signoff 1.6c, 2026-12-21) the sequence survived the wire at ss, 0.9 V and 250 MHz, with
-  sequence_ok 1 and q1b_high_min 0.822 at VPW 0 V and 0.810 at +0.3 V, against 0.846 and 0.839 with
-  P_WIR. signoff/pending therefore lists the fault as a miss.
-
-  An earlier form of the patch renamed A2 to Q1B_INNER in the stick diagram but drew no metal
-  between the two nets, and the compiler joins diffusions only through routes. The extracted
-  layout then still held P_WIR, and the fault runs up to 2026-12-21 simulated the unchanged
-  divider, with the same q1b_high_min as the design to six digits. tests/test_faults.py now
-  compiles the patched stick diagram and checks that one Metal1 piece reaches the contacts on
-  both sides of P_WIR, and that none does in the design.
 
 signoff/skew.toml adds the kit's skewed models as corners for bench runs by hand (design review
 R2-3): sf and fs, each at 1.08 V and 1.32 V and at -40 C and 125 C. ``signoff sim
 signoff/skew.toml seq3 --corner C --at vpw=-0.6,0.3 --at fin=1e9,1e8`` at each of the eight corners
 gave sequence_ok 1 at all 32 points. The least q1b_high_min was 0.774, with fs at 1.08 V, -40 C and
 VPW +0.3 V, and every other point stayed above 0.83.
+
+P_WIR fault
+~~~~~~~~~~~
+
+The fault pwir_wire of signoff/alder.toml replaces P_WIR by a wire in the stick diagram and the
+schematic (tests/faults/pwir_wire.patch). It is judged at the slow corner at low supply, as the
+architecture plan asks (section Faults), so it must fail the project row pwir_low_supply (seq3 at
+ss alone, 0.9 V and 250 MHz). With div3_sequence_low_supply at every corner, a failure at tt or ff
+would count as a catch that says nothing of ss (design review E-1).
+
+The patch joins the two diffusions of P_WIR with Metal1 in the stick diagram, and the schematic
+keeps the pMOS with both diffusions on Q1B_INNER, so lvs passes and the extracted netlist that the
+row simulates holds the wire. In ``signoff run signoff/alder.toml --only faults --items=pwir_wire
+-v`` (signoff 1.6c, 2026-12-21) the sequence survived the wire at ss, 0.9 V and 250 MHz, with
+sequence_ok 1 and q1b_high_min 0.822 at VPW 0 V and 0.810 at +0.3 V, against 0.846 and 0.839 with
+P_WIR. signoff/pending therefore lists the fault as a miss.
+
+An earlier form of the patch renamed A2 to Q1B_INNER in the stick diagram but drew no metal
+between the two nets, and the compiler joins diffusions only through routes. The extracted layout
+then still held P_WIR, and the fault runs up to 2026-12-21 simulated the unchanged divider, with
+the same q1b_high_min as the design to six digits. tests/test_faults.py now compiles the patched
+stick diagram and checks that one Metal1 piece reaches the contacts on both sides of P_WIR, and
+that none does in the design.
 
 alder_div2_1
 ------------

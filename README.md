@@ -92,19 +92,22 @@ reason, and CI prints that list.
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit a9af8a8, which brought
-the slices block. CPU time is user plus system time of the step and its children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit 3770fda, which runs the
+low-supply row at every corner and adds the project row pwir_low_supply. CPU time is user plus
+system time of the step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 61 s | 59 s | 0.99 | 3 |
-| views (`make views`) | 20 s | 21 s | 0.35 | 2 |
-| test (`make test`: extraction, unit tests, characterisation, recheck, slices block and sign-off) | 694 s | 1213 s | 20.2 | 69 (extraction 2, unit tests 2, characterisation 30, slices block 5, sign-off 30) |
-| whole run | 775 s | 1294 s | 21.6 | 100 |
+| set-up (`make venvs`) | 38 s | 37 s | 0.62 | 3 |
+| views (`make views`) | 14 s | 15 s | 0.24 | 2 |
+| test (`make test`: extraction, unit tests, characterisation, recheck, slices block and sign-off) | 498 s | 880 s | 14.7 | 69 (extraction 2, unit tests 2, characterisation 30, slices block 5, sign-off 30) |
+| whole run | 550 s | 932 s | 15.5 | 100 |
 
-In that run the characterisation's workers counted 286 s of CPU (4.8 core-minutes) for three cells
-at three corners, against the 6 that three of the fifteen cells may take. The recheck, which that
-run did not time on its own, took 28 s of CPU in a run by hand, and `make block` took 83 s of CPU
-in a run by hand under `taskset -c 0,1` (doc/blocks.rst). The sign-off's spec check took 264 s,
-its arcs check 177 s, the four faults 159 s (two of them build the slices block again), its logic
-check 117 s and its routed check 71 s, running side by side.
+In that run the characterisation's workers counted 182 s of CPU (3.0 core-minutes) for three cells
+at three corners, against the 6 that three of the fifteen cells may take. The sign-off's spec check
+took 217 s, its faults 115 s (two of them build the slices block again), its arcs check 96 s, its
+logic check 54 s and its routed check 36 s, running side by side. The recheck and `make block`
+were not timed on their own in that run. In runs by hand under `taskset -c 0,1` they took 28 s and
+83 s of CPU (doc/blocks.rst). An earlier run of the same kind at commit a9af8a8 took 1294 s of CPU
+in all, with 286 s in the characterisation of the same cells that took 182 s here, so the two runs
+differ by more than this change adds and are not compared step by step.

@@ -15,8 +15,10 @@ CHAR := $(wildcard alder/char/*.py)
 PLATFORM_COPY := build/platform/ihp-sg13g2
 BLOCK_DIR := build/blocks/slices
 BLOCK := $(BLOCK_DIR)/results/ihp-sg13g2/slices/base/6_final.gds
+REFDIV_DIR := build/blocks/refdiv
+REFDIV := $(REFDIV_DIR)/results/ihp-sg13g2/refdiv/base/6_final.gds
 
-.PHONY: all views extract models recheck block test unit signoff venvs commit-views commit-models clean
+.PHONY: all views extract models recheck block refdiv test unit signoff venvs commit-views commit-models clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -54,7 +56,7 @@ build/spice/%.spice: netlist/%.py netlist/devices.py netlist/write_spice.py $(HD
 build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/alder.toml
 	signoff extract signoff/alder.toml $*
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) build/extracted/refdiv.spice
 
 # CHARACTERISATION AND MODELS
 # One run of alder.char writes the three corners, one ngspice process per cell and corner.
@@ -87,6 +89,22 @@ $(BLOCK): $(GDS) $(CELLS:%=lef/%.lef) lib/alder_tt.lib $(wildcard blocks/slices/
 
 block: $(BLOCK)
 
+# THE KIT'S DIVIDER
+# blocks/refdiv on the kit's own ihp-sg13g2 platform of OpenROAD-flow-scripts, its schematic
+# written from the flow's netlist, and its extraction for benches/ref3.sp
+$(REFDIV): $(wildcard blocks/refdiv/*)
+	rm -rf $(REFDIV_DIR)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/refdiv/config.mk ALDER_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/$(REFDIV_DIR)
+
+build/refdiv/refdiv.spice: $(REFDIV) alder/refnet.py $(VENV)/ready
+	$(VENV)/bin/python -m alder.refnet $(REFDIV_DIR)/results/ihp-sg13g2/refdiv/base/6_final.v $@
+
+build/extracted/refdiv.spice: $(REFDIV) build/refdiv/refdiv.spice signoff/refdiv.toml
+	signoff extract signoff/refdiv.toml refdiv
+
+refdiv: build/extracted/refdiv.spice
+
 commit-views: views
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
@@ -98,11 +116,16 @@ commit-models: models
 unit: views extract
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: views
-	signoff run signoff/alder.toml
+# The energy figures of the sign-off against the kit's Liberty and the CLK pins
+HANDCALC := $(VENV)/bin/python -m alder.handcalc --values build/signoff/alder/spec/values.csv
 
-test: unit models recheck block
+signoff: views refdiv
 	signoff run signoff/alder.toml
+	$(HANDCALC)
+
+test: unit models recheck block refdiv
+	signoff run signoff/alder.toml
+	$(HANDCALC)
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Design review findings
 
 These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13), of a second reading of the plan (R2-1 to R2-5), of the review after the first cells (RC-1, RC-2) and of the review after the central cells (CC-1, CC-2, and E-1 to E-6 on the changed plan), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
 
-The build order is in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brought the fill slices and the slices block through signoff's routed check. The review after the central cells added step 6, which measures the energy of the central cells against the kit's divider and sizes them for energy with a kept script before the rest of the set is drawn, and every later step moved down by one. We are at the start of step 6. Its first part repairs what that review found in the specification and the faults (the low-supply row at every corner, the project row pwir_low_supply and the tables below), and none of its energy work has landed yet. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+The build order is in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brought the fill slices and the slices block through signoff's routed check. The review after the central cells added step 6, which measures the energy of the central cells against the kit's divider and sizes them for energy with a kept script before the rest of the set is drawn, and every later step moved down by one. We are in step 6. Its first part repaired what that review found in the specification and the faults (the low-supply row at every corner, the project row pwir_low_supply and the tables below). Its second part measures both dividers the same way: the kit's divider through the kit's flow and ``signoff extract``, the ref3 and fmax3 benches with their second reading and a hand calculation, and the energy table of doc/energy.rst. The TSPC alder_div2_1, the sizing script, the standby input and the sizing of alder_div3w_1 and alder_dff_1 are still to come. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
 
 Findings of the design review
 -----------------------------
@@ -23,7 +23,7 @@ Findings of the design review
      - The benches printed figures under names that the locked specification did not read, and the goals divided bench figures, which goals cannot see. Every run would have ended in SIGNOFF FAIL. The kit's divider also cannot divide at 2 GHz at ss.
      - The specification was rewritten. Benches print exactly the locked names, energy is taken at 1 GHz, goals divide specification rows, and two binding ref3 rows bound the reference measurement around a schematic-level simulation (2.75 to 3.0 GHz, 88 fJ). The architecture plan, section Benches and studies.
      - ``signoff run --only spec,goals`` in each step that adds a bench (seq3 in step 3, fmax3, ref3 and standby in step 6, seq12 in step 8).
-     - Closed for seq3. benches/seq3.sp prints exactly sequence_ok and q1b_high_min, and ``signoff run`` judges div3_sequence, div3_sequence_low_supply, div3_sequence_slow_clock and div3_q1b_margin with them. Its post script, alder/seqraw.py, works out both figures a second way from the raw waveform (the state by counting the crossings of Q1B and Q2B, the least level of Q1B_INNER from the raw points) and fails the run when they disagree, so every run of the bench is compared. tests/test_seqraw.py holds its cases (29 good cycles, a pulse 1 mV under and over VDD/2, a glitch between samples, two unequal least levels in both orders, a run one edge short, missing, garbled and truncated raw files in both formats, and a raw file that ngspice writes). seq12, fmax3, ref3 and standby do not exist yet, and their rows stand in signoff/pending.
+     - Closed for seq3. benches/seq3.sp prints exactly sequence_ok and q1b_high_min, and ``signoff run`` judges div3_sequence, div3_sequence_low_supply, div3_sequence_slow_clock and div3_q1b_margin with them. Its post script, alder/seqraw.py, works out both figures a second way from the raw waveform (the state by counting the crossings of Q1B and Q2B, the least level of Q1B_INNER from the raw points) and fails the run when they disagree, so every run of the bench is compared. tests/test_seqraw.py holds its cases (29 good cycles, a pulse 1 mV under and over VDD/2, a glitch between samples, two unequal least levels in both orders, a run one edge short, missing, garbled and truncated raw files in both formats, and a raw file that ngspice writes). benches/fmax3.sp and benches/ref3.sp print exactly fmax_ghz and energy_fj (and clock_fj), and ``signoff run`` judges ref3_fmax, ref3_energy, div3_fmax and div3_energy with them and computes both goals (doc/energy.rst). Their post script, alder/energyraw.py, reads every run again from the raw files, with its cases in tests/test_energyraw.py. seq12 and standby do not exist yet, and their rows stand in signoff/pending.
    * - DR-2
      - serious
      - On a 2-core machine the full CI run goes past 100 minutes against a limit of 60. The plan's 8-core total of 48 minutes hid this.
@@ -234,7 +234,7 @@ After step 5, a review measured the landed dividers against the kit's divider an
      - On the extracted alder_div3w_1 at tt, 1.2 V and VPW 0, the divider took 171 fJ per input cycle at 1 GHz and 186 uW at 100 MHz, against 88 fJ and 8.9 uW for the kit's divide-by-3 of two sg13g2_dfrbp_1 and an sg13g2_and2_1 at schematic level. About three quarters of it is current through ratioed stages while both of their devices are on. The E-TSPC alder_div2_1 took 217 fJ per cycle at 333 MHz and about 150 uA held with CLK low, where a trial TSPC toggle flip-flop took 7.5 fJ and below 1 nA.
      - Step 6 measures both dividers the same way with the ref3 and fmax3 benches, alder_div2_1 becomes a TSPC toggle flip-flop with no ratioed stage, and a kept sizing script sizes the E-TSPC cells for energy. alder_div3w_1 keeps the paper's topology, and alder_div3t_1 joins the rest of the set as the low-power divider. The architecture plan, section Energy.
      - Step 6: the reference divider with the ref3 and fmax3 benches and an energy table, the TSPC alder_div2_1 with its energy and held-current bench, the sizing script, and alder_div3w_1 and alder_dff_1 sized by it. Step 7 for alder_div3t_1.
-     - Open until step 6. No bench of the project measures energy yet. signoff/pending lists the benches, the new alder_div2_1, the script and alder_div3t_1.
+     - Measured, open until the sizing of step 6. In ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21) the extracted alder_div3w_1 took 175.7 fJ per input cycle at 1 GHz and 188 uW at 100 MHz and divided up to 2.19 GHz, against 107.9 fJ, 10.8 uW and 2.63 GHz for the kit's divider from the kit's flow, extracted the same way (doc/energy.rst). signoff/pending lists the stretch misses, the new alder_div2_1, the script and alder_div3t_1.
    * - CC-2
      - serious
      - At 0.9 V and 250 MHz the first sizing of alder_div3w_1 lost the sequence at tt with VPW 0 and +0.3 V and at ff (-40 C) with every VPW. The locked row div3_sequence_low_supply ran only at ss (125 C), where the sequence held, so no run showed it.
@@ -258,7 +258,7 @@ After step 5, a review measured the landed dividers against the kit's divider an
      - The CLK pin of alder_div3w_1 (24 fF, about 35 fJ per cycle) sat outside energy_fj, while the kit's clock inverters sit inside sg13g2_dfrbp_1 and count in its energy. A load on the divider's supply would also count as the divider's.
      - Both benches drive CLK through the same CMOS inverter on a supply of its own and give every load its own supply. clock_fj is checked against the pin capacitance times VDD squared, and a project goal compares energy_fj plus clock_fj. The architecture plan, section Energy.
      - Step 6, the ref3 and fmax3 benches with their second reading from the raw waveform, the project rows on clock_fj and the project goal.
-     - Open until step 6. Listed in signoff/pending.
+     - Closed. Both benches drive CLK through the same inverter on its own supply and give the divider, the driver, an unloaded twin of the driver and each divide-by-2 of the load a supply of its own (benches/divide3.inc). alder/energyraw.py reads clock_fj again from the raw file, and alder/handcalc.py compares it with the CLK pin capacitance of the Liberty times VDD squared after every sign-off (34.9 fJ against 37.7 fJ for alder_div3w_1, 11.2 fJ with the routed CLK wire against 14.0 fJ for the kit's divider, within its factor of 1.4). The rows ref3_clock and div3_clock and the goal energy_with_clock_vs_kit are in signoff/alder.toml, and the goal gave 1.750 against 1.628 for the locked energy_vs_kit (doc/energy.rst).
    * - E-4
      - major
      - The standby input adds series devices to every ratioed fight, but it was to be chosen after the sizing, the macro and the front-end block.

@@ -1,0 +1,293 @@
+Energy against the kit's divider
+================================
+
+The macro exists to cut the power of the first divider after the VCO, so alder_div3w_1 is
+measured beside the divide-by-3 that a synthesizer team builds today from the kit's cells. Both
+dividers run in the same bench circuit, with the same clock driver, the same load and the same
+measurements, on netlists that ``signoff extract`` wrote with the same settings.
+
+The kit's divider
+-----------------
+
+blocks/refdiv holds the reference divider. Its netlist (refdiv.v) is two sg13g2_dfrbp_1, an
+sg13g2_and2_1 and an sg13g2_inv_1. The flip-flops count 00, 10, 01, the AND gate forms the next
+state of the first flip-flop from both inverted outputs, and the output Q leaves through the
+inverter, as the outputs of alder_div3w_1 leave through static inverters.
+
+``make refdiv`` runs Yosys and OpenROAD in OpenROAD-flow-scripts on the kit's own ihp-sg13g2
+platform, writes the schematic from the flow's final netlist with alder/refnet.py, and extracts
+the GDS with ``signoff extract signoff/refdiv.toml refdiv``. The extraction matches the layout
+against that schematic before it writes build/extracted/refdiv.spice, which benches/ref3.sp
+includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 60
+
+   * - file
+     - content
+   * - blocks/refdiv/refdiv.v
+     - the divider, read by Yosys
+   * - blocks/refdiv/config.mk
+     - the flow's settings: a 40.32 um by 30.24 um die, fill cells only, no step that adds a cell
+   * - blocks/refdiv/pdn.tcl
+     - Metal1 rails and two Metal4 stripes that end in the VDD and VSS pins
+   * - blocks/refdiv/post_cts.tcl
+     - takes the clock tree out again
+   * - blocks/refdiv/constraint.sdc
+     - a 2.5 GHz clock, input slews and output load
+   * - signoff/refdiv.toml
+     - the configuration that ``signoff extract`` reads for the block
+
+The flow's clock tree synthesis puts three sg13g2_buf_1 on CLK. That tree is the block's clock
+distribution, which the macro also keeps outside its divider (the clock input buffer of each
+channel), so post_cts.tcl removes the buffers and both flip-flops hang on the CLK port. The kit's
+clock inverters inside sg13g2_dfrbp_1 stay, and they count in the reference's energy. Port
+buffers, tie cells and repair steps are turned off for the same reason. The platform's ring on
+TopMetal1 and TopMetal2 needs a core of about 100 um, so the block has a grid of its own. The flow
+took 57 s of wall time and 63 s of CPU under ``taskset -c 0,1`` (2026-12-21), and the kit's DRC
+deck is not run on the block.
+
+Benches
+-------
+
+benches/fmax3.sp and benches/ref3.sp differ only in the divider. Both include benches/divide3.inc,
+which holds the transient run and every measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60
+
+   * - part
+     - in both benches
+   * - clock
+     - an ideal pulse with 20 ps edges into a CMOS inverter (sg13_lv_pmos 8 um, sg13_lv_nmos 4 um, L 0.13 um) whose output is CLK, on a supply of its own
+   * - twin
+     - a second, unloaded inverter on its own supply, driven by the same pulse
+   * - load
+     - the divider's output clocks alder_div2_1, whose Q clocks a second alder_div2_1, as in a channel of the macro; each has its own supply
+   * - divider supplies
+     - VDD, and for alder_div3w_1 also VNW and VPW, each from its own source
+   * - reset
+     - RESET_B of the kit's divider is low for the first input period, from a source of its own; alder_div3w_1 starts from power-up
+   * - run
+     - 40 input periods, printed every hundredth of a period, solved with KLU
+
+The figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - figure
+     - meaning
+   * - fmax_ghz
+     - the highest input frequency at which the output's rising crossings of VDD/2 after five input periods are three input periods apart within 0.005 periods for ten output periods (30 input cycles). A bisection from 0.5 GHz (which must pass) to 8.5 GHz (which must fail) in eight steps finds it, to within 31 MHz. It is measured in a run with no fin, as for the rows ref3_fmax and div3_fmax.
+   * - energy_fj
+     - the energy delivered by the divider's own supplies over 30 input cycles, divided by 30, at a given fin. The window runs from 6.25 to 36.25 input periods, so its ends lie away from every clock edge. The run must divide by 3 at fin, or no energy is printed.
+   * - clock_fj
+     - the energy of the clock driver's supply per input cycle, less that of the unloaded twin, in the same run
+   * - div2_first_fj, div2_second_fj
+     - the energy per input cycle of each divide-by-2 stage of the load
+
+The locked goal energy_vs_kit divides energy_fj of the two dividers and leaves the clock out. The
+kit's clock inverters sit inside sg13g2_dfrbp_1, so their energy counts in the reference's
+energy_fj, while the charge of our 24 fF CLK pin counts only in clock_fj. The project therefore
+adds the rows ref3_clock (binding, 8 to 22 fJ, so that a reference measured wrongly fails) and
+div3_clock (stretch, at most 14 fJ), and the project goal energy_with_clock_vs_kit, which divides
+energy_fj plus clock_fj of the two dividers (signoff/alder.toml).
+
+Second reading and hand calculation
+-----------------------------------
+
+alder/energyraw.py is the post script of both benches. It reads every run's raw file again in
+Python, judges each run from the output's crossings, repeats the bisection and checks that each
+run was at the frequency that the bisection asks for, and integrates the supply currents of the
+energy run. It fails the run when its fmax differs from the printed one or when an energy differs
+by more than 1% (or 0.05 fJ). It also prints clock_pin_fj, the charge into the CLK pin in the half
+period around each rising edge times VDD, which leaves out the driver's own current. Its cases are
+in tests/test_energyraw.py.
+
+alder/handcalc.py runs after the sign-off in ``make test`` and ``make``. It estimates the
+reference's energy per input cycle at tt and 1 GHz from the kit's Liberty
+(sg13g2_stdcell_typ_1p20V_25C): the clock-pin energy of both flip-flops on every edge that keeps
+Q, the output energy of every Q event, the D-pin energy, the AND and inverter events, and C times
+VDD squared for each rise of a net, with the pin capacitances it drives and its routed wiring
+from build/extracted/refdiv.spice (less the coupling to nets inside the cells, which the kit's
+characterisation already holds). It estimates each clock_fj as the CLK pin capacitance of the
+Liberty times VDD squared, with the routed CLK wire for the reference. It fails when a measured
+figure lies more than a factor of 1.4 from its estimate. A lost clock edge gives a ratio of 1.58 on
+the reference's energy and a slip of a factor of 2 gives at least 1.61, so either would fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 12
+
+   * - figure
+     - estimate (fJ)
+     - measured (fJ)
+     - ratio
+   * - ref3_energy
+     - 116.1
+     - 107.9
+     - 0.93
+   * - ref3_clock
+     - 11.2
+     - 14.0
+     - 1.25
+   * - div3_clock
+     - 34.9
+     - 37.7
+     - 1.08
+
+The estimates are from ``python -m alder.handcalc --values build/signoff/alder/spec/values.csv``
+after ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21). Both flip-flops take most of
+the reference's energy on the falling clock edge (23.9 fJ each) and on their output events (20.3 fJ
+each per input cycle).
+
+Energy per input cycle
+----------------------
+
+At tt, 1.2 V, 25 C and VPW 0, from ``signoff sim signoff/alder.toml fmax3 --corner tt --at
+fin=1e8,5e8,1e9,2e9,2.15e9`` and the same for ref3 with 2.6e9 as the last point (signoff 1.6c,
+2026-12-21). Every figure in fJ per input cycle. The channel column is the divider with its two
+divide-by-2 stages and the clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 14
+
+   * - divider, fin
+     - energy_fj
+     - clock_fj
+     - first div2
+     - second div2
+     - channel
+     - supply power of the divider
+   * - alder_div3w_1, 100 MHz
+     - 1879
+     - 37.9
+     - 654
+     - 640
+     - 3211
+     - 188 uW
+   * - alder_div3w_1, 500 MHz
+     - 366.0
+     - 38.0
+     - 131.1
+     - 128.4
+     - 663.5
+     - 183 uW
+   * - alder_div3w_1, 1 GHz
+     - 175.7
+     - 37.7
+     - 65.9
+     - 63.9
+     - 343.2
+     - 176 uW
+   * - alder_div3w_1, 2 GHz
+     - 84.1
+     - 37.8
+     - 34.6
+     - 33.4
+     - 189.9
+     - 168 uW
+   * - alder_div3w_1, 2.15 GHz
+     - 75.3
+     - 37.6
+     - 32.6
+     - 31.4
+     - 176.9
+     - 162 uW
+   * - kit's divider, 100 MHz
+     - 108.3
+     - 13.9
+     - 655
+     - 671
+     - 1448
+     - 10.8 uW
+   * - kit's divider, 500 MHz
+     - 108.1
+     - 14.0
+     - 132.0
+     - 136.5
+     - 390.6
+     - 54 uW
+   * - kit's divider, 1 GHz
+     - 107.9
+     - 14.0
+     - 66.8
+     - 69.7
+     - 258.4
+     - 108 uW
+   * - kit's divider, 2 GHz
+     - 106.7
+     - 14.2
+     - 34.7
+     - 36.3
+     - 191.9
+     - 213 uW
+   * - kit's divider, 2.6 GHz
+     - 105.1
+     - 14.2
+     - 27.6
+     - 28.5
+     - 175.4
+     - 273 uW
+
+The kit's divider takes about 108 fJ per input cycle at every frequency, so its power follows the
+clock. alder_div3w_1 draws a nearly constant power of 162 to 188 uW, because nearly all of it is
+current through ratioed stages while both of their devices are on. Its energy per cycle therefore
+falls with frequency and meets the kit's near 1.6 GHz. The E-TSPC alder_div2_1 behaves the same way,
+so at low frequency the two divide-by-2 stages dominate either channel. Step 6 redraws alder_div2_1
+as a TSPC toggle flip-flop and sizes alder_div3w_1 again with the sizing script, and this table is
+brought up to date then.
+
+Highest input frequency
+-----------------------
+
+At tt, 1.2 V and 25 C, from ``signoff sim signoff/alder.toml fmax3 --corner tt --at
+vpw=-0.6,0,0.3`` and ``signoff sim signoff/alder.toml ref3 --corner tt`` (signoff 1.6c,
+2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14
+
+   * - divider
+     - VPW -0.6 V
+     - VPW 0 V
+     - VPW +0.3 V
+   * - alder_div3w_1
+     - 2.000 GHz
+     - 2.188 GHz
+     - 2.219 GHz
+   * - kit's divider
+     - not run
+     - 2.625 GHz
+     - not run
+
+The kit's cells have no isolated p-well, so VPW reaches only the load of ref3, and its fmax was
+run at VPW 0 V alone. The same fmax3 run also gave energy_fj at 1 GHz of 156.6 fJ at VPW -0.6 V
+and 186.8 fJ at +0.3 V, with clock_fj of 36.3 and 38.5 fJ.
+
+Against the specification
+-------------------------
+
+In ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21) the binding rows ref3_fmax
+(2.625 GHz, 1.8 to 3.2), ref3_energy (107.9 fJ, 60 to 130) and ref3_clock (14.0 fJ, 8 to 22) pass.
+The stretch rows div3_fmax (2.19 GHz against at least 6), div3_energy (175.7 fJ against at most 30)
+and div3_clock (37.7 fJ against at most 14) miss and stand in signoff/pending. The goals are
+fmax_vs_kit 0.833, energy_vs_kit 1.628 and energy_with_clock_vs_kit 1.750, so alder_div3w_1 as
+first sized is slower than the kit's divider and takes 1.75 times its energy at 1 GHz. A channel of
+kit cells (the kit's divide-by-3 with two divide-by-2 stages of sg13g2_dfrbp_1) is not measured
+yet, and signoff/pending lists it.
+
+Cost
+----
+
+Each row runs only what it reads. A run with a fin is one transient run of 40 periods, and a run
+without one is ten (both ends and eight steps). On one core the search took about 100 s for ref3,
+whose extracted netlist holds 1079 coupling capacitors, and about 35 s for fmax3. The energy runs
+took about 10 s and 4 s. KLU factors these netlists about three times faster than ngspice's
+default solver, which took 46 s for one ref3 run of 40 periods against 12.7 s with KLU.

@@ -17,8 +17,9 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view (GDS, LEF, SPICE) and runs `signoff run signoff/alder.toml` |
-| `make test` | builds the views, extracts the cells (`signoff extract`), runs the unit tests, characterises the cells (`make models`), runs the constraints and pulse widths again (`make recheck`), builds the slices block (`make block`), then the same sign-off |
+| `make` | builds every view (GDS, LEF, SPICE) and the kit's divider (`make refdiv`), runs `signoff run signoff/alder.toml`, then the hand calculation of the energy figures (`alder/handcalc.py`) |
+| `make test` | builds the views, extracts the cells (`signoff extract`), runs the unit tests, characterises the cells (`make models`), runs the constraints and pulse widths again (`make recheck`), builds the slices block (`make block`) and the kit's divider, then the same sign-off and hand calculation |
+| `make refdiv` | places and routes the kit's divide-by-3 (`blocks/refdiv`) with OpenROAD-flow-scripts on the kit's own ihp-sg13g2 platform, writes its schematic (`alder/refnet.py`) and extracts it with `signoff extract signoff/refdiv.toml` for the ref3 bench |
 | `make block` | places and routes the slices block (`blocks/slices`) with OpenROAD-flow-scripts on a copy of its ihp-sg13g2 platform in `build/platform`, and runs the well-tie check on its GDS |
 | `make models` | writes the Liberty of tt, ss and ff into `build/lib` with `alder/char`, from the extracted netlists, and the Verilog models into `build/verilog` |
 
@@ -39,7 +40,8 @@ them with the ones just built, so they can't drift from their generators.
 - KLayout, Magic, Netgen and ngspice, which the sign-off runs, and the IHP SG13G2 kit under
   `PDK_ROOT`.
 - OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the slices
-  block, and Icarus Verilog and Yosys, which the unit tests of the Verilog models run.
+  block and the kit's divider, and Icarus Verilog and Yosys, which the unit tests of the Verilog
+  models run.
 
 ## Supplies
 
@@ -57,16 +59,17 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 
 | folder | content |
 |---|---|
-| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, and `toggles.py` for the divide-by-2), body check of extracted netlists (`bodies.py`), well-tie distance check of a GDS (`welltie.py`), Liberty reader (`liberty.py`) and Verilog writer (`verilog.py`) |
+| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, `energyraw.py`, which does the same for fmax3 and ref3, and `toggles.py` for the divide-by-2), the hand calculation of the energy figures from Liberty (`handcalc.py`), the schematic writer of the kit's divider (`refnet.py`), body check of extracted netlists (`bodies.py`), well-tie distance check of a GDS (`welltie.py`), Liberty reader (`liberty.py`) and Verilog writer (`verilog.py`) |
 | `blocks/slices/` | the slices block: netlist, flow settings, our tapcell, make_tracks and grid scripts; `doc/blocks.rst` describes it |
+| `blocks/refdiv/` | the kit's divide-by-3 as a team builds it today, for the ref3 bench; `doc/energy.rst` describes it |
 | `alder/char/` | the characteriser (`python -m alder.char`) and `recheck.py`, which runs the constraints and pulse widths again in decks of its own; `doc/characterisation.rst` describes both |
 | `netlist/` | Hdl21 cell modules, the device helpers they share (`devices.py`) and `write_spice.py`, which writes `spice/` |
 | `benches/` | ngspice decks that `signoff` runs (`signoff sim` on the schematic while sizing) |
 | `cells/` | one stick diagram per leaf cell |
 | `spice/`, `lef/`, `lib/`, `verilog/` | committed views: schematics, abstracts, Liberty of tt, ss and ff, Verilog models |
-| `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `skew.toml` (the kit's skewed corners for bench runs by hand), `pending` |
+| `signoff/` | `alder.limits.toml` (the locked specification), `alder.toml`, `skew.toml` (the kit's skewed corners for bench runs by hand), `refdiv.toml` (the kit's divider, for `signoff extract`), `pending` |
 | `tests/` | pytest; `tests/cases` for our own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for the fault patches that `signoff run` plants in a copy |
-| `doc/` | template, stick format, cells, characterisation, the slices block and the design review table |
+| `doc/` | template, stick format, cells, characterisation, the slices block, energy against the kit's divider and the design review table |
 
 ## Status
 
@@ -83,8 +86,11 @@ conditions and their bench results. The three slices have Liberty views at tt, s
 and Verilog models with delays from the tt tables (`verilog/`); doc/characterisation.rst gives
 how they are measured and their figures. The fill slices `alder_fill_1`, `_2` and `_4` close the gaps in a row, and the slices block
 (`blocks/slices`, doc/blocks.rst) places and routes every row cell with OpenROAD and passes the
-sign-off's routed check. Everything else the plan asks for is listed in `signoff/pending` with its
-reason, and CI prints that list.
+sign-off's routed check. The fmax3 and ref3 benches measure alder_div3w_1 and the kit's divide-by-3
+(`blocks/refdiv`, built by the kit's flow) the same way, and doc/energy.rst gives their energy per
+input cycle and highest frequency. As first sized, alder_div3w_1 takes 175.7 fJ per input cycle at
+1 GHz against the kit divider's 107.9 fJ, and the sizing of step 6 is still to come. Everything
+else the plan asks for is listed in `signoff/pending` with its reason, and CI prints that list.
 
 ## CI times
 

@@ -73,6 +73,11 @@ which holds the transient run and every measurement.
    * - run
      - 40 input periods, printed every hundredth of a period, solved with KLU
 
+The spec check of ``signoff run`` notes the deck's own devices as kit devices in no layout of
+signoff/alder.toml: the four transistors of the driver and its twin in both benches, and in ref3
+the 80 of the included refdiv netlist, which the extraction of signoff/refdiv.toml matched against
+its schematic.
+
 The figures are these.
 
 .. list-table::

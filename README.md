@@ -98,22 +98,22 @@ else the plan asks for is listed in `signoff/pending` with its reason, and CI pr
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit 3770fda, which runs the
-low-supply row at every corner and adds the project row pwir_low_supply. CPU time is user plus
-system time of the step and its children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit d8b070a, which adds the
+kit's divider (`make refdiv`) and the fmax3 and ref3 benches. CPU time is user plus system time of
+the step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 38 s | 37 s | 0.62 | 3 |
-| views (`make views`) | 14 s | 15 s | 0.24 | 2 |
-| test (`make test`: extraction, unit tests, characterisation, recheck, slices block and sign-off) | 498 s | 880 s | 14.7 | 69 (extraction 2, unit tests 2, characterisation 30, slices block 5, sign-off 30) |
-| whole run | 550 s | 932 s | 15.5 | 100 |
+| set-up (`make venvs`) | 37 s | 36 s | 0.60 | 3 |
+| views (`make views`) | 13 s | 14 s | 0.24 | 2 |
+| test (`make test`: extraction, unit tests, characterisation, recheck, slices block, kit's divider, sign-off and hand calculation) | 616 s | 1047 s | 17.4 | 73 (extraction 2, unit tests 2, characterisation 30, slices block 5, kit's divider 4, sign-off 30) |
+| whole run | 667 s | 1097 s | 18.3 | 100 |
 
-In that run the characterisation's workers counted 182 s of CPU (3.0 core-minutes) for three cells
-at three corners, against the 6 that three of the fifteen cells may take. The sign-off's spec check
-took 217 s, its faults 115 s (two of them build the slices block again), its arcs check 96 s, its
-logic check 54 s and its routed check 36 s, running side by side. The recheck and `make block`
-were not timed on their own in that run. In runs by hand under `taskset -c 0,1` they took 28 s and
-83 s of CPU (doc/blocks.rst). An earlier run of the same kind at commit a9af8a8 took 1294 s of CPU
-in all, with 286 s in the characterisation of the same cells that took 182 s here, so the two runs
-differ by more than this change adds and are not compared step by step.
+In that run the sign-off's spec check took 260 s, its arcs check 108 s, its faults 100 s (two of
+them build the slices block again), its logic check 46 s and its routed check 46 s, running side
+by side. Of the spec check, the runs of ref3 took 114 s (the search) and 12 s (the energy at
+1 GHz), and those of fmax3 45 s and 5 s, each on one core, by the times of their run folders.
+`make refdiv` was timed alone afterwards in the same clone under `taskset -c 0,1`: 55 s of wall
+time and 61 s of CPU (1.0 core-minute) for the flow, the schematic and the extraction. The
+characterisation, the recheck and `make block` were not timed on their own in that run. The run
+before this change, at commit 3770fda, took 550 s of wall time and 932 s of CPU in all.

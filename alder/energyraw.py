@@ -40,6 +40,7 @@ WINDOW = (6.25, 36.25)  # input periods over which the energy is integrated, 30 
 CYCLES = round(WINDOW[1] - WINDOW[0])
 
 AGREE = 0.01        # largest relative gap between a figure of the log and of the raw file
+PRINTED = 1e-5      # relative gap allowed on fmax, which ngspice's echo prints to six digits
 SMALL_FJ = 0.05     # energies closer than this agree whatever their ratio
 FIGURE = re.compile(r"^\s*(fmax_ghz|energy_fj|clock_fj|div2_first_fj|div2_second_fj)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
                     re.M)
@@ -207,7 +208,7 @@ def check_search(folder, figures, runs):
     print(f"raw_fmax_ghz = {fmax:.6g}")
     if "fmax_ghz" not in figures:
         raise RawError("run.log has no line 'fmax_ghz = number'")
-    if abs(figures["fmax_ghz"] - fmax) > 1e-6 * fmax:
+    if abs(figures["fmax_ghz"] - fmax) > PRINTED * fmax:
         raise RawError(f"run.log gives fmax_ghz = {figures['fmax_ghz']:g}, the raw files {fmax:g}")
     return fmax
 

@@ -241,6 +241,21 @@ def test_logged_fmax_differs(tmp_path, capsys, logged):
     assert main(tmp_path, capsys)[0] == 1
 
 
+@pytest.mark.parametrize("share, code", [(0.5, 0), (2.0, 1)])
+def test_logged_fmax_near_the_printed_precision(tmp_path, capsys, share, code):
+    passes, frequencies, fmax = search("last step fails")
+    search_folder(tmp_path, passes, frequencies, fmax * (1 + share * energyraw.PRINTED))
+    assert main(tmp_path, capsys)[0] == code
+
+
+# Simulated periods differ from the bisection's own frequencies by the six digits that alterparam
+# takes, so each run may lie a little off its step.
+def test_runs_a_little_off_their_steps_pass(tmp_path, capsys):
+    passes, frequencies, fmax = search("last step fails")
+    search_folder(tmp_path, passes, [f * (1 + 2e-6) for f in frequencies], fmax)
+    assert main(tmp_path, capsys)[0] == 0
+
+
 def test_run_away_from_the_bisection_fails(tmp_path, capsys):
     passes, frequencies, fmax = search("last step fails")
     frequencies[5] = 7.2

@@ -41,10 +41,13 @@ JUNCTION_AREA = {"nmos": 0.828, "pmos": 0.722}
 JUNCTION_EDGE = {"nmos": 0.0219, "pmos": 0.0296}
 
 # RISES OF EACH NET PER INPUT CYCLE, FROM netlist/alder_div2_1.py
-# Q and QB toggle on each rising CLK edge. A rises on the falling CLK edge while QB is low and falls
-# on the next rise, once in two cycles; B falls on that rise while A is still high and is
-# precharged again when CLK falls; KEEP follows B down through pkeepb and rises again with A low.
-RISES = {"Q": 0.5, "qb": 0.5, "a": 0.5, "b": 0.5, "keep": 0.5}
+# Q and QB toggle on each rising CLK edge, so each rises once in two cycles. A rises through p1 and
+# p2 while CLK is low and QB low, and n1 pulls it down after QB rises. B falls on the rising edge
+# that finds A high and is precharged when CLK falls. X follows p1 up while QB is low and falls
+# towards A through p2, Y rises through n2 towards B while A is high and CLK low, and Z rises
+# through n4 towards QB while CLK is high and B low: once in two cycles each, X, Y and Z only part
+# of the way, so their share is counted high.
+RISES = {"Q": 0.5, "qb": 0.5, "a": 0.5, "b": 0.5, "x": 0.5, "y": 0.5, "z": 0.5}
 
 PARAMETER = re.compile(r"^([a-z]+)=(\S+)$", re.I)
 

@@ -43,6 +43,9 @@ xload q load_q vload vss vpwload vload alder_div2_1
 .csparam fin = {fin}
 .csparam park = {park}
 .csparam average = {average}
+* Gear integration: the trapezoidal rule rings by about a microampere from point to point on the
+* supply currents of a parked cell, around a mean a thousand times smaller
+.option method=gear
 .tran {period/100} {36*period+4*park}
 .option klu
 
@@ -77,8 +80,9 @@ while found lt 30
   let a = v(clk)[next]
   let b = v(clk)[next + 1]
   let at = time[next] + (half - a) / (b - a) * (time[next + 1] - time[next])
+  * a count taken as a mean times the length carries rounding, so it is compared with 1 +- 0.5
   let toggles = mean(turn * (t_b ge at) * (t_b lt at + p)) * (points - 1)
-  if toggles ne 1
+  if abs(toggles - 1) gt 0.5
     let good = 0
   end
   let from = next

@@ -69,7 +69,7 @@ def test_main_exit_codes(tmp_path, capsys):
 @pytest.mark.parametrize("cell, nmos, pmos", [
     ("alder_dff_1", 4, 4),
     ("alder_div3w_1", 11, 11),      # P_WIR and both fingers of the Q2 inverter's nMOS included
-    ("alder_div2_1", 7, 7),         # the output nMOS in two fingers
+    ("alder_div2_1", 6, 6),         # the output pMOS in two fingers
 ])
 def test_extracted_slice_bodies_on_vpw_and_vnw(cell, nmos, pmos):
     path = ROOT / "build" / "extracted" / f"{cell}.spice"

@@ -59,8 +59,9 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 
 | folder | content |
 |---|---|
-| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, `energyraw.py`, which does the same for fmax3 and ref3, and `toggles.py` for the divide-by-2), the hand calculation of the energy figures from Liberty (`handcalc.py`), the schematic writer of the kit's divider (`refnet.py`), body check of extracted netlists (`bodies.py`), well-tie distance check of a GDS (`welltie.py`), Liberty reader (`liberty.py`) and Verilog writer (`verilog.py`) |
+| `alder/` | template, rule values, stick reader and compiler, LEF writer, bench readers (`follow.py`, `seqraw.py`, which works out the seq3 figures again from the raw waveform, `energyraw.py`, which does the same for fmax3 and ref3, `toggles.py` for the divide-by-2 and `holdraw.py` for its energy and held currents), the hand calculations of the energy figures from Liberty (`handcalc.py`) and of the divide-by-2's switched capacitance (`switched.py`), the schematic writer of the kit's divider (`refnet.py`), body check of extracted netlists (`bodies.py`), well-tie distance check of a GDS (`welltie.py`), Liberty reader (`liberty.py`) and Verilog writer (`verilog.py`) |
 | `blocks/slices/` | the slices block: netlist, flow settings, our tapcell, make_tracks and grid scripts; `doc/blocks.rst` describes it |
+| `studies/sizing/` | the sizing script (`size.py`) and its configuration for each cell it sizes; doc/cells.rst gives its runs |
 | `blocks/refdiv/` | the kit's divide-by-3 as a team builds it today, for the ref3 bench; `doc/energy.rst` describes it |
 | `alder/char/` | the characteriser (`python -m alder.char`) and `recheck.py`, which runs the constraints and pulse widths again in decks of its own; `doc/characterisation.rst` describes both |
 | `netlist/` | Hdl21 cell modules, the device helpers they share (`devices.py`) and `write_spice.py`, which writes `spice/` |

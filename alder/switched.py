@@ -29,8 +29,7 @@ EXTRACTED = "build/extracted/alder_div2_1.spice"
 RUN = "build/signoff/alder.sim.div2_energy/spec/div2_energy/tt"
 SUPPLIES = ("VDD", "VSS", "VPW", "VNW")
 CLOCK = "CLK"
-# Doubling or halving the estimate or its held part, or doubling its switched part, puts it outside;
-# halving the switched part does not while the held current draws most of the energy.
+# Doubling or halving the estimate puts it outside
 LIMIT = 1.2
 
 # CHARGE PER AREA OF THE KIT'S sg13_lv DEVICES AT tt, OVER A SWING OF 0 TO 1.2 V

@@ -62,9 +62,9 @@ Cells built
      - Wired divide-by-3 of two E-TSPC flip-flops and P_WIR, with static buffers to Q1B and Q2B.
        Pin CLK (input) and pins Q1B and Q2B (outputs) on Metal2. Described below.
    * - alder_div2_1
-     - 20 sites
-     - Divide-by-2, an E-TSPC flip-flop whose QB feeds its data input, with keepers on B and QB.
-       Pin CLK (input) and pin Q (output) on Metal2. Described below.
+     - 11 sites
+     - Divide-by-2, a TSPC toggle flip-flop whose QB feeds its first stage, with a static
+       inverter to Q. Pin CLK (input) and pin Q (output) on Metal2. Described below.
    * - alder_fill_1, alder_fill_2, alder_fill_4
      - 1, 2 and 4 sites
      - No device. Carries the rails, the wells, nBuLay, pSD over the PMOS half and the VPW and
@@ -454,68 +454,173 @@ that none does in the design.
 alder_div2_1
 ------------
 
-The divide-by-2 is an E-TSPC flip-flop whose third-stage node QB feeds its own data pMOS, so QB,
-and with it Q, toggles on each rising edge of CLK. In the divide-by-12 chain CLK comes from Q2B of
-the divide-by-3 or from Q of the divide-by-2 before it, so at a 100 MHz input the second
-divide-by-2 holds each phase for about 30 ns (design review R2-1). Three additions to the
-flip-flop keep it through long phases:
+The divide-by-2 is a TSPC toggle flip-flop (true single-phase clock, rising edge) whose third-stage
+node QB feeds its own first stage, so QB, and with it Q, toggles on each rising edge of CLK. A
+static inverter drives Q from QB. In the divide-by-12 chain CLK comes from Q2B of the divide-by-3
+or from Q of the divide-by-2 before it.
 
-- nhold, an nMOS gated by QB beside n1, holds A low while QB is 1. It never fights p1, whose gate
-  is the same QB.
-- pkeepa and pkeepb, two pMOS in series from VDD to B, gated by A and by QB, keep B high through
-  a high phase of CLK in which B was not discharged. At the rising edge that discharges B, A is
-  high, so the pair is off and does not fight n2. After that edge QB is high, so the pair stays
-  off while n1 pulls A low.
-- pkeep and nkeep, a weak inverter (L 2 um) from Q back to QB, keep QB while CLK is low, when
-  stage 3 floats. Stage 3 overpowers them on each rising edge.
+- Stage 1 (node A): p1 and p2 in series from VDD, gated by QB and CLK, and n1 gated by QB. While
+  CLK is low, A is the inverse of QB.
+- Stage 2 (node B): p3, gated by CLK, precharges B while CLK is low. n2 and n3 in series, gated by
+  A and CLK, discharge it on the rising edge that finds A high.
+- Stage 3 (node QB): p4, gated by B, and n4 and n5 in series, gated by CLK and B. While CLK is high
+  QB is the inverse of B. While CLK is low n4 and p4 are both off and QB floats.
 
-A keeper on B gated by QB alone, or by a static copy of QB, fought n2 at every rising edge that
-discharges B, and broke the count at every corner on the schematic, so the pair also takes A.
+No stage has its pMOS and nMOS both on in a held state, since p1 and n1 share QB, p3 and n3 share
+CLK, and p4 and n5 share B. The cell has no keeper. QB is the node that floats longest (a whole low
+phase of CLK), and the rows div2_hold and div2_hold_hot hold it through 30 ns phases.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 10 52
+   :widths: 14 14 14 10 48
 
    * - devices
      - W (um)
      - L (um)
      - gate
      - role
-   * - p1, n1, nhold
-     - 0.30, 0.30, 0.30
-     - 0.45, 0.46, 0.50
+   * - p1, p2, n1
+     - 0.30, 0.52, 0.30
+     - 0.18, 0.15, 0.13
      - QB, CLK, QB
-     - first stage, node A
-   * - p2, n2
-     - 1.40, 0.60
-     - 0.20, 0.41
-     - CLK, A
-     - second stage, node B
-   * - pkeepa, pkeepb
-     - 0.30, 0.30
-     - 0.50
-     - A, QB
-     - keeper of B, in series through node KEEP
-   * - p3, n3
-     - 0.97, 0.30
-     - 0.13, 0.50
-     - B, CLK
-     - third stage, node QB
-   * - pkeep, nkeep
-     - 0.30, 0.30
-     - 2.00
-     - Q
-     - keeper of QB
-   * - p4, n4a, n4b
-     - 0.80, 0.30, 0.30
+     - first stage, node A, through node X
+   * - p3, n2, n3
+     - 0.305, 0.45, 0.425
+     - 0.13, 0.13, 0.15
+     - CLK, A, CLK
+     - second stage, node B, through node Y
+   * - p4, n4, n5
+     - 0.37, 0.31, 0.30
+     - 0.13
+     - B, CLK, B
+     - third stage, node QB, through node Z
+   * - p6a, p6b, n6
+     - 0.30, 0.30, 0.30
      - 0.13
      - QB
-     - output inverter to Q. Its nMOS is two gates, one of which shares a column with pkeepa.
+     - output inverter to Q, its pMOS in two gates
 
-The sizes came from random searches on the schematic in ngspice with 1 fF on A, B and QB, with
-CLK phases of 2 ns high and 1 ns low and of 30 ns at each level, at tt, ss, ff, ff at 125 C and
-with the sf and fs models. The scripts are not kept in the repository. signoff's logic check runs
-the cell with a step of 2 ns from QB at VDD (Q low).
+The stick diagram has three pieces of two gates each, with one split gate (p1 over n2):
+
+.. code-block:: text
+
+   prow QB p4 VDD p3 B | A p2 X p1 VDD | VDD p6a Q p6b VDD
+   nrow VSS n5 Z n4 QB | VSS n3 Y n2 B | A n1 VSS n6 Q
+
+The cell is 11 sites wide (5.28 um by 6.72 um, 35.48 um2 in its LEF), against 20 sites for the
+E-TSPC cell with keepers that it replaces. An exhaustive search over the orders of the pieces,
+made while drawing it, found no order with two pieces and fewer than four split gates, and none
+with three pieces and no split gate.
+
+Sizing
+~~~~~~
+
+The sizes come from the sizing script, ``build/venv/bin/python studies/sizing/size.py
+studies/sizing/alder_div2_1.toml --workers 8`` (seed 2, the drawn sizes and 12 random candidates
+in the first search, 24 in the second, 2026-12-21, 1218 s on 8 cores). The script runs every
+candidate on the schematic with the wiring of the current layout (capacitance to CLK kept apart)
+at 98 points, each beyond its row by a margin:
+
+- div2_hold at 11.1 MHz (45 ns at each level of CLK, 1.5 times the 30 ns of a 100 MHz input) and at
+  400 MHz (1.2 times 333 MHz), with VPW -0.6 and +0.3 V, at tt, ss, ff and the eight skewed corners
+  of signoff/skew.toml;
+- the same two rates at ff with 125 C, and at 0.9 V at all eleven corners;
+- the highest rate of Q2B of alder_div3w_1 at each locked corner, raised 1.2 times (875 MHz at tt,
+  550 MHz at ss and 1.33 GHz at ff, from fmax3 at 2.19, 1.375 and 3.31 GHz, doc/energy.rst).
+
+It minimises energy_fj of benches/div2_energy.sp at tt and 333 MHz over the candidates that pass
+every point, and accepts a candidate only after compiling its stick diagram, extracting it with
+``signoff extract`` and passing every point on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - stage of the run
+     - result
+   * - first search, 13 candidates
+     - 7 passed every point. The drawn sizes (every L 0.13 um) passed with 13.57 fJ. Six failed at a cold skewed corner, each with ngspice's "Transient op failed, timestep too small", which the script counts as a failed point. All six had L of 0.17 um or more on several devices.
+   * - second search, 24 candidates
+     - 22 passed. The least energy was 13.53 fJ (candidate 36), and two failed at speed fs_high_cold with the same ngspice error.
+   * - acceptance
+     - candidate 36 passed all 98 points on its extracted netlist with 13.99 fJ and was accepted. Its extraction moved no net's wiring by more than 0.019 fF (QB), so the wiring settled in the first round.
+
+The table of all 37 candidates is build/sizing/alder_div2_1/candidates.csv of that run. The energy
+of the passing candidates lay between 13.5 and 24.9 fJ, and the search gained little on the drawn
+sizes. An earlier run of the same configuration with 24 and 48 candidates (seed 2, 2026-12-21)
+passed none, because div2_energy.sp compared a toggle count taken as a mean times a length with
+exactly 1, and rounding rejected every candidate at the objective. The bench now allows 1 +- 0.5,
+and the run above was made after that repair.
+
+Energy and held current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/div2_energy.sp drives CLK through the inverter of fmax3 on its own supply, loads Q with a
+second alder_div2_1 on supplies of its own, and prints energy_fj (the energy of VDD, VNW and VPW
+per input cycle over 30 cycles at fin) and the settled supply current of VDD and VNW with CLK
+parked low and high, with Q at 0 and 1, for 200 ns each (the mean over the last 50 ns).
+alder/holdraw.py reads every figure again from the raw file. The bench integrates with Gear's
+method, because the trapezoidal rule rang by about a microampere from point to point on the
+supply current of a parked cell.
+
+.. list-table:: tt, 1.2 V, 25 C, VPW 0 V, extracted netlists
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - TSPC (this cell)
+     - E-TSPC with keepers
+     - project target
+     - stretch row
+   * - energy per input cycle at 333 MHz
+     - 13.99 fJ
+     - 219.8 fJ
+     - 15 fJ
+     - div2_energy, met
+   * - clock driver's energy per input cycle
+     - 4.69 fJ
+     - 11.53 fJ
+     -
+     -
+   * - held, CLK low, Q 0
+     - 0.10 nA
+     - 0.45 nA
+     - 10 nA
+     - div2_held
+   * - held, CLK low, Q 1
+     - 0.14 nA
+     - 150.8 uA
+     - 10 nA
+     - div2_held
+   * - held, CLK high, Q 0
+     - 0.12 nA
+     - 66.8 uA
+     - 10 nA
+     - div2_held
+   * - held, CLK high, Q 1
+     - 0.64 nA
+     - 21.1 uA
+     - 10 nA
+     - div2_held, met
+   * - CLK pin in the tt Liberty
+     - 2.89 fF
+     - 7.07 fF
+     -
+     -
+
+The TSPC figures are from ``signoff sim signoff/alder.toml div2_energy --corner tt`` on the sized
+cell (signoff 1.6c, 2026-12-21). The E-TSPC figures are from the same bench on the cell before its
+redraw, at 333 MHz (signoff sim, 2026-12-21). Both stretch rows of the project, div2_energy (at most
+15 fJ) and div2_held (at most 10 nA), are met.
+
+alder/switched.py works out the capacitance that the cell switches per input cycle from its
+extracted netlist (each net's capacitors, the gates it drives at W times L times Cox, its
+junctions, and for Q the CLK pin of the next divide-by-2), with each of A, B, QB, Q, X, Y and Z
+rising once in two input cycles. It gives 7.87 fF (11.33 fJ at 1.2 V) against the bench's
+energy_fj over VDD squared, 9.72 fF, a factor of 1.24. That lies past the factor of 1.2 that the
+check holds, because the estimate leaves out the gates' overlap capacitance and the current that
+flows while both devices of a stage switch. tests/test_switched.py keeps the case as a listed
+miss, and signoff/pending names it.
 
 Hold bench
 ~~~~~~~~~~
@@ -523,15 +628,16 @@ Hold bench
 benches/div2_hold.sp clocks the extracted divide-by-2 at fin with 50 ps edges and each level of CLK
 held for half a period, and loads Q with a second alder_div2_1 as in the macro. alder/toggles.py
 reads the raw waveform and prints q_toggles_ok (1 when Q crosses VDD/2 exactly once between each
-pair of rising CLK edges over periods 1 to 10) and q_toggles (the crossings counted). No
-specification row names the bench, so it is run with ``signoff sim``.
-
-With signoff 1.6c on 2026-12-20, ``signoff sim signoff/alder.toml div2_hold --corner C --at
-fin=1.6667e7,3.333e8 --at vpw=-0.6,0.3`` at tt, ss and ff, the same at ff with ``--at temp=125``,
-and ``signoff sim signoff/skew.toml div2_hold`` with the same points at the eight skewed corners
-gave q_toggles_ok 1 and q_toggles 10 at all 48 points. At 16.7 MHz each level of CLK lasts 30 ns,
+pair of rising CLK edges over periods 1 to 10) and q_toggles (the crossings counted). The project
+rows div2_hold (16.7 MHz and 333 MHz, VPW -0.6 and +0.3 V, at tt, ss and ff) and div2_hold_hot (the
+same at ff with 125 C) run it in every ``signoff run``. At 16.7 MHz each level of CLK lasts 30 ns,
 as for the second divide-by-2 at a 100 MHz input, and at 333 MHz 1.5 ns, as for the first one at
 1 GHz. Ten toggles over ten judged periods is the count that a divide-by-2 must give.
+
+On the sized TSPC cell, ``signoff sim signoff/skew.toml div2_hold --at fin=1.6667e7,3.333e8 --at
+vpw=-0.6,0.3`` (signoff 1.6c, 2026-12-21), which runs the locked and the eight skewed corners and
+the row at ff with 125 C, gave q_toggles_ok 1 and q_toggles 10 at all 48 points. The E-TSPC cell
+before it gave the same at the same 48 points (2026-12-20).
 
 Cells still to build
 --------------------

@@ -64,7 +64,8 @@ The input slew stops at 0.20 ns because alder_div2_1 toggles twice on one rising
 the clock ramp is slower. A probe of each cell at slews of 0.10 to 0.30 ns with 1 fF (a scratch
 script over alder.char's arc run, not kept) found every cell working at tt and ss up to 0.30 ns,
 and alder_div2_1 at ff working at 0.20 ns and failing at 0.25 ns. Every input pin states
-``max_transition : 0.2``.
+``max_transition : 0.2``. That probe ran on the E-TSPC alder_div2_1 before it was redrawn as a
+TSPC toggle flip-flop, and the TSPC cell has not been probed past 0.20 ns.
 
 Each cell has a sequence of input vectors, one every step_ns (2 ns, from signoff/alder.toml), that
 passes every timing arc. An arc's delay and slew are those of its slowest occurrence in the
@@ -128,9 +129,13 @@ the states.
 
 The ratioed E-TSPC stages draw static current whenever a pMOS and an nMOS of one stage are both
 on. This current, not junction leakage, sets most of the leakage figures. The highest states are
-0.19 mW for alder_dff_1 and alder_div2_1 and 0.51 mW for alder_div3w_1 at tt (state CLK low, Q1B
-high, Q2B low), against 0.57 nW, the cell_leakage_power of the kit's sg13g2_dfrbp_1 in its typical
-Liberty. At ff the same state of alder_div3w_1 draws 0.94 mW.
+0.19 mW for alder_dff_1 and 0.51 mW for alder_div3w_1 at tt (state CLK low, Q1B high, Q2B low),
+against 0.57 nW, the cell_leakage_power of the kit's sg13g2_dfrbp_1 in its typical Liberty. At ff
+the same state of alder_div3w_1 draws 0.94 mW. The TSPC alder_div2_1 has no ratioed stage. Its
+figures at tt are 8.0 to 10.1 nW in three states and 4.6 uW with CLK and Q high, where the
+operating point loses the state and the last 0.2 ns of the step still carry the edge's current.
+Parked for 200 ns in benches/div2_energy.sp the cell settles to 0.10 to 0.64 nA (doc/cells.rst),
+so these Liberty figures stand high, and signoff/pending lists them.
 
 The internal energy of a step is the supply energy (VDD and VNW) from the start of its input ramp
 to the start of the next, less the settled power at the end of the step over the whole window,
@@ -177,6 +182,11 @@ no complaint, and every arc, setup and hold was present). The arcs check passed 
 every delay and slew, pin capacitance and compared leakage state, and 12 of 15 energies. The three
 energies that fail are listed in signoff/pending with their values.
 
+alder_div2_1 was then redrawn as a TSPC toggle flip-flop and characterised again (``make models``,
+2026-12-21). Its rows in the table below are from that Liberty. In ``signoff run
+signoff/alder.toml`` (signoff 1.6c, 2026-12-21) the logic, liberty and arcs checks passed for it at
+every corner, and the arcs check passed 97 of 100 items, the three misses being those above.
+
 .. list-table:: Centre of each table (0.08 ns, 5 fF); rise / fall where two
    :header-rows: 1
    :widths: 16 8 16 14 10 14
@@ -207,22 +217,22 @@ energies that fail are listed in signoff/pending with their values.
      - 128
    * - alder_div2_1
      - tt
-     - Q 340 / 173
-     - 189 / 350
-     - 7.07
-     - 71.6
+     - Q 180 / 232
+     - 105 / 71
+     - 2.89
+     - 1.16
    * - alder_div2_1
      - ss
-     - Q 569 / 339
-     - 324 / 595
-     - 6.75
-     - 32.8
+     - Q 285 / 368
+     - 172 / 105
+     - 2.80
+     - 0.45
    * - alder_div2_1
      - ff
-     - Q 229 / 83
-     - 130 / 223
-     - 7.50
-     - 135
+     - Q 124 / 153
+     - 71 / 54
+     - 2.98
+     - 3.25
    * - alder_div3w_1
      - tt
      - Q1B 416 / 227, Q2B 137 / 262

@@ -3,7 +3,7 @@ Design review findings
 
 These tables are the project's record of the findings of the design review of the architecture (DR-1 to DR-13), of a second reading of the plan (R2-1 to R2-5), of the review after the first cells (RC-1, RC-2) and of the review after the central cells (CC-1, CC-2, and E-1 to E-6 on the changed plan), with the test or run that covers each. The design review of the architecture gives the full case for each finding in the paragraph under its id, and each fix is described in the architecture plan in the section named in the table.
 
-The build order is in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brought the fill slices and the slices block through signoff's routed check. The review after the central cells added step 6, which measures the energy of the central cells against the kit's divider and sizes them for energy with a kept script before the rest of the set is drawn, and every later step moved down by one. We are in step 6. Its first part repaired what that review found in the specification and the faults (the low-supply row at every corner, the project row pwir_low_supply and the tables below). Its second part measures both dividers the same way: the kit's divider through the kit's flow and ``signoff extract``, the ref3 and fmax3 benches with their second reading and a hand calculation, and the energy table of doc/energy.rst. The TSPC alder_div2_1, the sizing script, the standby input and the sizing of alder_div3w_1 and alder_dff_1 are still to come. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
+The build order is in the architecture plan (section Build order). Step 1 brought the template, the stick compiler, the schematics, the LEF writer, alder_tap_1 and alder_endcap_1 through drc, lvs, pex, lef, abutment and original in CI, step 2 brought alder_dff_1 through the same checks, step 3 brought alder_div3w_1, alder_div2_1, the seq3 bench and the P_WIR fault, step 4 brought the characteriser, the Liberty of the three corners and the Verilog models with delays, and step 5 brought the fill slices and the slices block through signoff's routed check. The review after the central cells added step 6, which measures the energy of the central cells against the kit's divider and sizes them for energy with a kept script before the rest of the set is drawn, and every later step moved down by one. We are in step 6. Its first part repaired what that review found in the specification and the faults (the low-supply row at every corner, the project row pwir_low_supply and the tables below). Its second part measures both dividers the same way: the kit's divider through the kit's flow and ``signoff extract``, the ref3 and fmax3 benches with their second reading and a hand calculation, and the energy table of doc/energy.rst. Its third part brought the sizing script of studies/sizing and alder_div2_1 redrawn as a TSPC toggle flip-flop sized by it. The standby input and the sizing of alder_div3w_1 and alder_dff_1 are still to come. Most findings concern parts that do not exist yet, and their rows name the later step that covers them.
 
 Findings of the design review
 -----------------------------
@@ -115,7 +115,7 @@ A later reading of the plan and the specification found five more cases. Nothing
      - At 100 MHz input the second divide-by-2 of a channel runs at one sixth of the input rate, so it must hold its dynamic nodes for about 30 ns. That is six times longer than any specification row tests.
      - alder_div2_1 keeps its state through such phases, with keepers or static storage. seq12 also runs at 100 MHz with VPW at +0.3 V at every corner.
      - Step 3 (alder_div2_1) and step 8 (seq12).
-     - Open for seq12. alder_div2_1 holds A low while QB is 1, keeps B with two pMOS in series gated by A and QB, and keeps QB with a weak inverter from Q. benches/div2_hold.sp gave q_toggles_ok 1 with 30 ns at each clock level at tt, ss, ff, ff at 125 C and the eight skewed corners of signoff/skew.toml, with VPW -0.6 and +0.3 V, on the extracted netlist (doc/cells.rst gives the commands). Step 6 replaces alder_div2_1 by a TSPC toggle flip-flop, which div2_hold then runs at the same points in project rows of its own (E-6). Listed in signoff/pending.
+     - Open for seq12. alder_div2_1 is now a TSPC toggle flip-flop with no keeper, sized by the sizing script with hold points of 45 ns phases at every locked and skewed corner, at ff with 125 C and at 0.9 V. The project rows div2_hold and div2_hold_hot run benches/div2_hold.sp with 30 ns phases in every ``signoff run``, and the same bench gave q_toggles_ok 1 at all 48 points of the locked and skewed corners with VPW -0.6 and +0.3 V on the extracted netlist (doc/cells.rst gives the commands). Listed in signoff/pending for seq12.
    * - R2-2
      - No parked clock level removes the ratioed current of the wired divide-by-3 in every state. Whichever level the clock is parked at, some state of the counter leaves a ratioed stage conducting.
      - The standby bench measures the settled current after stopping in each of the three states. The cell needs a standby input that switches off the supply path of the dynamic stages and clamps the inputs of the output buffers, or the standby row stays open.
@@ -234,7 +234,7 @@ After step 5, a review measured the landed dividers against the kit's divider an
      - On the extracted alder_div3w_1 at tt, 1.2 V and VPW 0, the divider took 171 fJ per input cycle at 1 GHz and 186 uW at 100 MHz, against 88 fJ and 8.9 uW for the kit's divide-by-3 of two sg13g2_dfrbp_1 and an sg13g2_and2_1 at schematic level. About three quarters of it is current through ratioed stages while both of their devices are on. The E-TSPC alder_div2_1 took 217 fJ per cycle at 333 MHz and about 150 uA held with CLK low, where a trial TSPC toggle flip-flop took 7.5 fJ and below 1 nA.
      - Step 6 measures both dividers the same way with the ref3 and fmax3 benches, alder_div2_1 becomes a TSPC toggle flip-flop with no ratioed stage, and a kept sizing script sizes the E-TSPC cells for energy. alder_div3w_1 keeps the paper's topology, and alder_div3t_1 joins the rest of the set as the low-power divider. The architecture plan, section Energy.
      - Step 6: the reference divider with the ref3 and fmax3 benches and an energy table, the TSPC alder_div2_1 with its energy and held-current bench, the sizing script, and alder_div3w_1 and alder_dff_1 sized by it. Step 7 for alder_div3t_1.
-     - Measured, open until the sizing of step 6. In ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21) the extracted alder_div3w_1 took 175.7 fJ per input cycle at 1 GHz and 188 uW at 100 MHz and divided up to 2.19 GHz, against 107.9 fJ, 10.8 uW and 2.63 GHz for the kit's divider from the kit's flow, extracted the same way (doc/energy.rst). signoff/pending lists the stretch misses, the new alder_div2_1, the script and alder_div3t_1.
+     - Measured, open until the sizing of step 6. In ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21) the extracted alder_div3w_1 took 175.7 fJ per input cycle at 1 GHz and 188 uW at 100 MHz and divided up to 2.19 GHz, against 107.9 fJ, 10.8 uW and 2.63 GHz for the kit's divider from the kit's flow, extracted the same way (doc/energy.rst). The TSPC alder_div2_1 that replaced the E-TSPC one takes 13.99 fJ per input cycle at 333 MHz against 219.8 fJ, and at most 0.64 nA held against 150.8 uA (doc/cells.rst). signoff/pending lists the stretch misses of alder_div3w_1, its sizing and alder_div3t_1.
    * - CC-2
      - serious
      - At 0.9 V and 250 MHz the first sizing of alder_div3w_1 lost the sequence at tt with VPW 0 and +0.3 V and at ff (-40 C) with every VPW. The locked row div3_sequence_low_supply ran only at ss (125 C), where the sequence held, so no run showed it.
@@ -252,7 +252,7 @@ After step 5, a review measured the landed dividers against the kit's divider an
      - Sizing on schematics with lumped wiring passed sizings of alder_div3w_1 and alder_dff_1 that failed after extraction (Q2B crossed VDD/2 557 to 561 ps after the edge against a sample at 500 ps, and a q_margin of 0.455), partly from coupling to CLK.
      - The sizing script keeps coupling to CLK apart from capacitance to ground, holds margins beyond each row, and accepts a sizing only after compiling it, extracting it with ``signoff extract`` and passing every point on the extracted netlist, repeating until the node capacitances settle. The architecture plan, section Energy.
      - Step 6, the sizing script with its tests (a candidate just past a point's limit, a failing simulation, a garbled netlist) and its runs on alder_div2_1, alder_div3w_1 and alder_dff_1.
-     - Open until step 6. Listed in signoff/pending.
+     - Closed for alder_div2_1, open for alder_div3w_1 and alder_dff_1. studies/sizing/size.py adds the wiring of the current extraction to each candidate's schematic (capacitance to CLK kept as coupling), holds a margin in each point, and accepts a candidate only after compiling it, extracting it with ``signoff extract`` and passing every point on the extracted netlist, repeating until the wiring settles. tests/test_sizing.py holds its cases. Its run on alder_div2_1 accepted candidate 36 with 13.99 fJ on its extraction, and the wiring settled in one round (doc/cells.rst). Listed in signoff/pending for the other two cells.
    * - E-3
      - serious
      - The CLK pin of alder_div3w_1 (24 fF, about 35 fJ per cycle) sat outside energy_fj, while the kit's clock inverters sit inside sg13g2_dfrbp_1 and count in its energy. A load on the divider's supply would also count as the divider's.
@@ -270,10 +270,10 @@ After step 5, a review measured the landed dividers against the kit's divider an
      - The plan had no exit if no sizing of the paper's topology meets every point.
      - The sizing script first looks for any sizing that passes every point, with no energy term. If none exists, alder_div3w_1 keeps the best sizing found with each failing point in signoff/pending, the build goes on, and the misses block a release. The architecture plan, section Energy.
      - Step 6, the sizing runs on alder_div3w_1 and alder_dff_1.
-     - Open until step 6. The low-supply misses of CC-2 already follow this rule.
+     - Open until the runs on alder_div3w_1 and alder_dff_1. The script's first search has no energy term, and when no candidate passes every point it exits 1 and prints the candidate that passed most points with its failing ones (tests/test_sizing.py). The low-supply misses of CC-2 already follow this rule.
    * - E-6
      - minor
      - The 30 ns hold of the new divide-by-2 was checked only by hand, in runs of div2_hold with ``signoff sim``.
      - Project rows on div2_hold at 16.7 MHz and 333 MHz, VPW -0.6 and +0.3 V, at every corner and at ff with 125 C.
      - Step 6, the project rows in signoff/alder.toml with the TSPC alder_div2_1.
-     - Open until step 6. Listed in signoff/pending.
+     - Closed. The rows div2_hold (16.7 MHz and 333 MHz, VPW -0.6 and +0.3 V, at every corner) and div2_hold_hot (the same at ff with 125 C) are in signoff/alder.toml and passed in ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21) on the TSPC alder_div2_1.

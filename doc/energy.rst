@@ -146,7 +146,9 @@ the reference's energy and a slip of a factor of 2 gives at least 1.61, so eithe
      - 1.08
 
 The estimates are from ``python -m alder.handcalc --values build/signoff/alder/spec/values.csv``
-after ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21). Both flip-flops take most of
+after ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21), with the E-TSPC alder_div2_1
+as the load. After its redraw the same steps gave 114.1 fJ against 105.9 fJ (0.93) for the
+reference's energy, and the two clock figures did not change. Both flip-flops take most of
 the reference's energy on the falling clock edge (23.9 fJ each) and on their output events (20.3 fJ
 each per input cycle).
 
@@ -240,6 +242,12 @@ divide-by-2 stages and the clock.
      - 175.4
      - 273 uW
 
+The load in these runs was the E-TSPC alder_div2_1 with keepers, before its redraw as a TSPC
+toggle flip-flop (doc/cells.rst), so the divide-by-2 columns and the channel are those of that
+cell. The TSPC cell takes 13.99 fJ per input cycle at 333 MHz against 219.8 fJ, and its CLK pin is
+2.89 fF against 7.07 fF, which also lightens the output load of both dividers. The table is
+measured again when alder_div3w_1 is sized.
+
 The kit's divider takes about 108 fJ per input cycle at every frequency, so its power follows the
 clock. alder_div3w_1 draws a nearly constant power of 162 to 188 uW, because nearly all of it is
 current through ratioed stages while both of their devices are on. Its energy per cycle therefore
@@ -273,20 +281,27 @@ vpw=-0.6,0,0.3`` and ``signoff sim signoff/alder.toml ref3 --corner tt`` (signof
      - not run
 
 The kit's cells have no isolated p-well, so VPW reaches only the load of ref3, and its fmax was
-run at VPW 0 V alone. The same fmax3 run also gave energy_fj at 1 GHz of 156.6 fJ at VPW -0.6 V
+run at VPW 0 V alone. At the other locked corners, ``signoff sim signoff/alder.toml fmax3 --corner
+ss`` and ``--corner ff`` (signoff 1.6c, 2026-12-21) gave 1.375 GHz at ss and 3.3125 GHz at ff for
+alder_div3w_1 at VPW 0 V. The first run at ff stopped in the post script, which found that the
+printed fmax (3.31251) differed from its own (3.3125). The deck had carried the simulated period,
+which alterparam rounds to six digits, into the bisection. It now keeps its own exact steps, and
+the run above is the one after that repair. The same fmax3 run also gave energy_fj at 1 GHz of 156.6 fJ at VPW -0.6 V
 and 186.8 fJ at +0.3 V, with clock_fj of 36.3 and 38.5 fJ.
 
 Against the specification
 -------------------------
 
-In ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21) the binding rows ref3_fmax
-(2.625 GHz, 1.8 to 3.2), ref3_energy (107.9 fJ, 60 to 130) and ref3_clock (14.0 fJ, 8 to 22) pass.
-The stretch rows div3_fmax (2.19 GHz against at least 6), div3_energy (175.7 fJ against at most 30)
-and div3_clock (37.7 fJ against at most 14) miss and stand in signoff/pending. The goals are
-fmax_vs_kit 0.833, energy_vs_kit 1.628 and energy_with_clock_vs_kit 1.750, so alder_div3w_1 as
-first sized is slower than the kit's divider and takes 1.75 times its energy at 1 GHz. A channel of
-kit cells (the kit's divide-by-3 with two divide-by-2 stages of sg13g2_dfrbp_1) is not measured
-yet, and signoff/pending lists it.
+In ``signoff run signoff/alder.toml`` (signoff 1.6c, 2026-12-21, with the TSPC alder_div2_1 as the
+load) the binding rows ref3_fmax (2.625 GHz, 1.8 to 3.2), ref3_energy (105.9 fJ, 60 to 130) and
+ref3_clock (14.0 fJ, 8 to 22) pass. The stretch rows div3_fmax (2.19 GHz against at least 6),
+div3_energy (173.6 fJ against at most 30) and div3_clock (37.7 fJ against at most 14) miss and stand
+in signoff/pending. The goals are fmax_vs_kit 0.833, energy_vs_kit 1.640 and
+energy_with_clock_vs_kit 1.763, so alder_div3w_1 as first sized is slower than the kit's divider
+and takes 1.76 times its energy at 1 GHz. The run before the redraw of alder_div2_1, with the E-TSPC
+cell as the load, gave 107.9 and 175.7 fJ and goals of 1.628 and 1.750. A channel of kit cells (the
+kit's divide-by-3 with two divide-by-2 stages of sg13g2_dfrbp_1) is not measured yet, and
+signoff/pending lists it.
 
 Cost
 ----

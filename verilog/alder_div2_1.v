@@ -23,8 +23,8 @@ module alder_div2_1 (CLK, Q, VDD, VSS, VPW, VNW);
   assign Q = IQ;
 
   specify
-    (posedge CLK *> (Q : 1'bx)) = (0.3402, 0.1729);
-    $width(posedge CLK, 0.1891);
-    $width(negedge CLK, 0.3497);
+    (posedge CLK *> (Q : 1'bx)) = (0.18, 0.232);
+    $width(posedge CLK, 0.1046);
+    $width(negedge CLK, 0.07083);
   endspecify
 endmodule

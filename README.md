@@ -75,11 +75,13 @@ Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 ## Status
 
 The tap `alder_tap_1`, the end cap `alder_endcap_1`, the E-TSPC flip-flop `alder_dff_1`, the
-wired divide-by-3 `alder_div3w_1` and the divide-by-2 `alder_div2_1` pass the sign-off's drc, lvs,
-pex, lef and abutment checks, and the three slices pass original and logic. The seq3 bench
+wired divide-by-3 `alder_div3w_1` and the TSPC divide-by-2 `alder_div2_1` pass the sign-off's drc,
+lvs, pex, lef and abutment checks, and the three slices pass original and logic. The seq3 bench
 (`benches/seq3.sp`) runs the divide-by-3 on its extracted netlist for the specification rows
 div3_sequence, div3_sequence_low_supply and div3_sequence_slow_clock, and the div2_hold bench runs
-the divide-by-2 with long clock phases. The divider's first sizing loses its sequence at 0.9 V at
+the divide-by-2 with 30 ns and 1.5 ns clock phases in the project rows div2_hold and div2_hold_hot.
+The sizing script (`studies/sizing`) sized `alder_div2_1`, which takes 13.99 fJ per input cycle at
+333 MHz and at most 0.64 nA held (doc/cells.rst). The divider's first sizing loses its sequence at 0.9 V at
 tt and ff, so div3_sequence_low_supply stands in `signoff/pending` until the sizing of step 6 of
 the build order. doc/cells.rst gives the circuits, their operating
 conditions and their bench results. The three slices have Liberty views at tt, ss and ff
@@ -89,8 +91,8 @@ how they are measured and their figures. The fill slices `alder_fill_1`, `_2` an
 (`blocks/slices`, doc/blocks.rst) places and routes every row cell with OpenROAD and passes the
 sign-off's routed check. The fmax3 and ref3 benches measure alder_div3w_1 and the kit's divide-by-3
 (`blocks/refdiv`, built by the kit's flow) the same way, and doc/energy.rst gives their energy per
-input cycle and highest frequency. As first sized, alder_div3w_1 takes 175.7 fJ per input cycle at
-1 GHz against the kit divider's 107.9 fJ, and the sizing of step 6 is still to come. Everything
+input cycle and highest frequency. As first sized, alder_div3w_1 takes 173.6 fJ per input cycle at
+1 GHz against the kit divider's 105.9 fJ, and the sizing of step 6 is still to come. Everything
 else the plan asks for is listed in `signoff/pending` with its reason, and CI prints that list.
 
 ## CI times

@@ -508,9 +508,9 @@ The stick diagram has three pieces of two gates each, with one split gate (p1 ov
    nrow VSS n5 Z n4 QB | VSS n3 Y n2 B | A n1 VSS n6 Q
 
 The cell is 11 sites wide (5.28 um by 6.72 um, 35.48 um2 in its LEF), against 20 sites for the
-E-TSPC cell with keepers that it replaces. An exhaustive search over the orders of the pieces,
-made while drawing it, found no order with two pieces and fewer than four split gates, and none
-with three pieces and no split gate.
+E-TSPC cell with keepers that it replaces. A search over every order of the pieces, made
+while drawing it with a scratch script that is not kept, found no order with two pieces and fewer
+than four split gates, and none with three pieces and no split gate.
 
 Sizing
 ~~~~~~

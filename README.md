@@ -101,22 +101,23 @@ else the plan asks for is listed in `signoff/pending` with its reason, and CI pr
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit d8b070a, which adds the
-kit's divider (`make refdiv`) and the fmax3 and ref3 benches. CPU time is user plus system time of
-the step and its children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit f90bfd1, which adds the
+TSPC alder_div2_1 with its rows and energy bench to the kit's divider and the fmax3 and ref3
+benches. CPU time is user plus system time of the step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 37 s | 36 s | 0.60 | 3 |
-| views (`make views`) | 13 s | 14 s | 0.24 | 2 |
-| test (`make test`: extraction, unit tests, characterisation, recheck, slices block, kit's divider, sign-off and hand calculation) | 616 s | 1047 s | 17.4 | 73 (extraction 2, unit tests 2, characterisation 30, slices block 5, kit's divider 4, sign-off 30) |
-| whole run | 667 s | 1097 s | 18.3 | 100 |
+| set-up (`make venvs`) | 43 s | 41 s | 0.69 | 3 |
+| views (`make views`) | 16 s | 17 s | 0.29 | 2 |
+| test (`make test`: extraction, unit tests, characterisation, recheck, slices block, kit's divider, sign-off and hand calculation) | 729 s | 1248 s | 20.8 | 73 (extraction 2, unit tests 2, characterisation 30, slices block 5, kit's divider 4, sign-off 30) |
+| whole run | 788 s | 1307 s | 21.8 | 100 |
 
-In that run the sign-off's spec check took 260 s, its arcs check 108 s, its faults 100 s (two of
-them build the slices block again), its logic check 46 s and its routed check 46 s, running side
-by side. Of the spec check, the runs of ref3 took 114 s (the search) and 12 s (the energy at
-1 GHz), and those of fmax3 45 s and 5 s, each on one core, by the times of their run folders.
-`make refdiv` was timed alone afterwards in the same clone under `taskset -c 0,1`: 55 s of wall
-time and 61 s of CPU (1.0 core-minute) for the flow, the schematic and the extraction. The
-characterisation, the recheck and `make block` were not timed on their own in that run. The run
-before this change, at commit 3770fda, took 550 s of wall time and 932 s of CPU in all.
+In that run the sign-off's spec check took 348 s, its arcs check 128 s, its faults 107 s (two of
+them build the slices block again), its logic check 76 s and its routed check 60 s, running side
+by side. Of the spec check, the runs of ref3 took 124 s (the search) and 10 s (the energy at
+1 GHz), those of fmax3 49 s and 4 s, and the run of div2_energy 14 s, each on one core, by the
+times of their run folders. `make refdiv` was timed alone in a clone of commit d8b070a under
+`taskset -c 0,1`: 55 s of wall time and 61 s of CPU (1.0 core-minute) for the flow, the schematic
+and the extraction. The characterisation, the recheck and `make block` were not timed on their own
+in that run. The run at commit d8b070a, before the TSPC alder_div2_1, took 667 s of wall time and
+1097 s of CPU in all, and the run at commit 3770fda, before the kit's divider, 550 s and 932 s.

@@ -21,13 +21,12 @@ a microampere or so on the 0 V source over long phases.
     python -m alder.energyraw [FOLDER]          (default: $SIGNOFF_DIR)
 """
 import math
-import os
 import re
 import statistics
 import sys
 from pathlib import Path
 
-from alder.seqraw import RawError, crossings, read_raw
+from alder.seqraw import RawError, crossings, post_main, read_raw
 
 # THE SEARCH AND THE JUDGEMENT OF benches/divide3.inc
 LO = 0.5            # GHz, must divide by 3
@@ -228,13 +227,7 @@ def check(folder):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        check(folder)
-    except RawError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post_main(check, argv)
 
 
 if __name__ == "__main__":

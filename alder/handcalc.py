@@ -65,6 +65,7 @@ DRIVERS.update({
 
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", re.I)
+PARAMETER = re.compile(r"^([a-z]+)=(\S+)$", re.I)
 
 
 class HandError(Exception):
@@ -120,6 +121,46 @@ def spice_value(text, where):
     return float(match[1]) * SUFFIX[match[2].lower()]
 
 
+def read_cell(path):
+    """(ports, devices, capacitors) of the one subcircuit of an extracted netlist. A device is a
+    dict of d, g, s, type (nmos or pmos) and its parameters in metres and square metres."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise HandError(f"{path}: can't be read ({error})") from None
+    ports, devices, capacitors = None, [], []
+    for count, line in enumerate(lines, 1):
+        words = line.split()
+        where = f"{path}:{count}"
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if ports is not None:
+                raise HandError(f"{where}: a second subcircuit")
+            ports = words[2:]
+        elif words[0][0] in "xX":
+            model = next((word for word in words[5:] if "=" not in word), "")
+            kind = "pmos" if model.endswith("pmos") else "nmos" if model.endswith("nmos") else None
+            if len(words) < 6 or kind is None:
+                raise HandError(f"{where}: '{line}' is not an sg13_lv MOS device")
+            device = {"d": words[1], "g": words[2], "s": words[3], "type": kind, "m": 1.0,
+                      "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            for word in words[5:]:
+                match = PARAMETER.match(word)
+                if match and match[1].lower() in ("w", "l", "m", "ad", "as", "pd", "ps"):
+                    device[match[1].lower()] = spice_value(match[2], where)
+            if "w" not in device or "l" not in device:
+                raise HandError(f"{where}: a device without w and l")
+            devices.append(device)
+        elif words[0][0] in "cC":
+            if len(words) < 4:
+                raise HandError(f"{where}: '{line}' is not a capacitor")
+            capacitors.append((words[1], words[2], spice_value(words[3], where)))
+    if ports is None:
+        raise HandError(f"{path}: no .subckt line")
+    return ports, devices, capacitors
+
+
 def wire_capacitance(path, nets):
     """Capacitance in pF of each net of the extracted block, less its coupling to nets inside the
     cells.
@@ -129,19 +170,11 @@ def wire_capacitance(path, nets):
     (xff0_..., named after the instance) is left out for that reason, along with the little of it
     that comes from wires routed over the cell. The pin metal's capacitance to the rails stays in
     and is counted twice, 0.1 to 0.5 fF per pin in the kit cells extracted alone."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise HandError(f"{path}: can't be read ({error})") from None
     inner = tuple(f"x{instance}_" for instance in CELLS)
     total = {net: 0.0 for net in nets}
     seen = set()
-    for count, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0][0] not in "cC" or len(words) < 4:
-            continue
-        value = spice_value(words[3], f"{path}:{count}")
-        for here, there in ((words[1], words[2]), (words[2], words[1])):
+    for first, second, value in read_cell(path)[2]:
+        for here, there in ((first, second), (second, first)):
             if here in total:
                 seen.add(here)
                 if not there.startswith(inner):

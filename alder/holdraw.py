@@ -17,14 +17,13 @@ Q out. Each figure is printed again with the prefix raw_.
 
     python -m alder.holdraw [FOLDER]          (default: $SIGNOFF_DIR)
 """
-import os
 import re
 import statistics
 import sys
 from pathlib import Path
 
 from alder.energyraw import AGREE, CYCLES, WINDOW, agree, integral
-from alder.seqraw import RawError, crossings, read_raw
+from alder.seqraw import RawError, crossings, post_main, read_raw
 
 PULSES = 36         # input periods of clocking before the first park, as benches/div2_energy.sp
 LEVELS = ((0, "low"), (1, "high"))
@@ -196,13 +195,7 @@ def check(folder):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        check(folder)
-    except RawError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post_main(check, argv)
 
 
 if __name__ == "__main__":

@@ -172,6 +172,18 @@ def read_log(path):
     return figures
 
 
+def post_main(check, argv):
+    """Exit status of a post script that runs check(folder) on the folder given as its argument or
+    in $SIGNOFF_DIR: 1, with the error printed, when check raises RawError."""
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        check(folder)
+    except RawError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     raw = Path(argv[1]) if len(argv) > 1 else folder / "seq3.raw"

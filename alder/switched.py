@@ -15,13 +15,12 @@ RUN is a folder of the div2_energy bench with its run.log, for energy_fj, the he
 the frequency (default: build/signoff/alder.sim.div2_energy/spec/div2_energy/tt).
 """
 import argparse
-import re
 import statistics
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-from alder.handcalc import HandError, spice_value
+from alder.handcalc import HandError, read_cell
 from alder.holdraw import HELD, RAW, read_log
 from alder.seqraw import RawError, read_raw
 
@@ -47,49 +46,6 @@ JUNCTION_EDGE = {"nmos": 0.0219, "pmos": 0.0296}
 # through n4 towards QB while CLK is high and B low: once in two cycles each, X, Y and Z only part
 # of the way, so their share is counted high.
 RISES = {"Q": 0.5, "qb": 0.5, "a": 0.5, "b": 0.5, "x": 0.5, "y": 0.5, "z": 0.5}
-
-PARAMETER = re.compile(r"^([a-z]+)=(\S+)$", re.I)
-
-
-def read_cell(path):
-    """(ports, devices, capacitors) of the one subcircuit of an extracted netlist. A device is a
-    dict of d, g, s, type (nmos or pmos) and its parameters in metres and square metres."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise HandError(f"{path}: can't be read ({error})") from None
-    ports, devices, capacitors = None, [], []
-    for count, line in enumerate(lines, 1):
-        words = line.split()
-        where = f"{path}:{count}"
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            if ports is not None:
-                raise HandError(f"{where}: a second subcircuit")
-            ports = words[2:]
-        elif words[0][0] in "xX":
-            model = next((word for word in words[5:] if "=" not in word), "")
-            kind = "pmos" if model.endswith("pmos") else "nmos" if model.endswith("nmos") else None
-            if len(words) < 6 or kind is None:
-                raise HandError(f"{where}: '{line}' is not an sg13_lv MOS device")
-            device = {"d": words[1], "g": words[2], "s": words[3], "type": kind, "m": 1.0,
-                      "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            for word in words[5:]:
-                match = PARAMETER.match(word)
-                if match and match[1].lower() in ("w", "l", "m", "ad", "as", "pd", "ps"):
-                    device[match[1].lower()] = spice_value(match[2], where)
-            if "w" not in device or "l" not in device:
-                raise HandError(f"{where}: a device without w and l")
-            devices.append(device)
-        elif words[0][0] in "cC":
-            if len(words) < 4:
-                raise HandError(f"{where}: '{line}' is not a capacitor")
-            capacitors.append((words[1], words[2], spice_value(words[3], where)))
-    if ports is None:
-        raise HandError(f"{path}: no .subckt line")
-    return ports, devices, capacitors
-
 
 def net_capacitance(devices, capacitors):
     """fF of wiring, gates and junctions on each net, by net."""

@@ -264,6 +264,8 @@ def test_missing_library(tmp_path, capsys):
 @pytest.mark.parametrize("old, new, message", [
     ("Cw6 q1_n VSS 1.0e-15\n", "", "no capacitor on net q1_n"),
     ("Cw7 d0 VSS 1f", "Cw7 d0 VSS 1ff", "not a capacitance"),
+    ("Cw7 d0 VSS 1f", "Cw7 d0 1f", "not a capacitor"),
+    (".subckt refdiv", "* refdiv", "no .subckt line"),
 ])
 def test_broken_extraction(tmp_path, capsys, old, new, message):
     status, out, err = run(capsys, estimates(), extracted=edited(tmp_path, BLOCK, old, new))

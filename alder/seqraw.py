@@ -8,9 +8,13 @@ from pathlib import Path
 
 CYCLES = 30         # judged cycles after the first one
 AGREE = 0.01        # largest allowed gap between the two q1b_high_min figures
+# The deck times each crossing at the first point after it, at most one .tran step of period/500
+# late, so a gap of period/250 covers that lag with a step to spare.
+DELAY_AGREE = 1 / 250   # of the period, between the two q2b_delay_max_ns figures
 NEXT = {"11": "01", "01": "00", "00": "11"}
 WANTED = ("v(clk)", "v(q1b)", "v(q2b)", "v(xdut.q1b_inner)", "v(vdd)")
-FIGURE = re.compile(r"\b(sequence_ok|q1b_high_min)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+FIGURE = re.compile(r"\b(sequence_ok|q1b_high_min|q2b_delay_max_ns)\s*=\s*"
+                    r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 Cycle = namedtuple("Cycle", "start stop sample state")
 
@@ -156,8 +160,19 @@ def q1b_high_min(times, clk, q1b, q2b, inner, vdd, cycles=CYCLES):
     return least
 
 
+def q2b_delay_max(times, clk, q1b, q2b, vdd, cycles=CYCLES):
+    """Longest time from the midpoint of a rising CLK edge to a later crossing of VDD/2 by Q2B
+    before the next rising edge, in cycles 1..cycles."""
+    moves = crossings(times, q2b, vdd / 2)
+    delays = [t - cycle.start for cycle in states(times, clk, q1b, q2b, vdd, cycles)
+              for t, _ in moves if cycle.start <= t < cycle.stop]
+    if not delays:
+        raise RawError(f"Q2B crosses VDD/2 nowhere in cycles 1..{cycles}")
+    return max(delays)
+
+
 def read_log(path):
-    """Last sequence_ok and q1b_high_min printed in a run log.
+    """Last sequence_ok, q1b_high_min and q2b_delay_max_ns printed in a run log.
 
     The bench leaves q1b_high_min out when no cycle holds state 11, which a broken sequence may do."""
     try:
@@ -202,6 +217,8 @@ def main(argv):
         except RawError:
             if ok:
                 raise
+        delay = q2b_delay_max(times, *levels, vdd)
+        print(f"raw_q2b_delay_max_ns = {delay * 1e9:.4f}")
 
         # COMPARE WITH THE BENCH
         logged = read_log(folder / "run.log")
@@ -211,6 +228,14 @@ def main(argv):
         if ok and abs(logged["q1b_high_min"] - high) > AGREE:
             raise RawError(f"run.log gives q1b_high_min = {logged['q1b_high_min']:.4f}, "
                            f"the raw file {high:.4f}, more than {AGREE} apart")
+        if "q2b_delay_max_ns" not in logged:
+            raise RawError(f"Q2B crosses VDD/2 in cycles 1..{CYCLES} "
+                           "but run.log has no line 'q2b_delay_max_ns = number'")
+        edges = rises(times, levels[0], vdd / 2)
+        period = statistics.median(b - a for a, b in zip(edges, edges[1:]))
+        if abs(logged["q2b_delay_max_ns"] * 1e-9 - delay) > DELAY_AGREE * period:
+            raise RawError(f"run.log gives q2b_delay_max_ns = {logged['q2b_delay_max_ns']:.4f}, the raw file "
+                           f"{delay * 1e9:.4f}, more than {DELAY_AGREE * period * 1e9:.4f} apart")
     except RawError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -68,5 +68,24 @@ if found eq 1
 else
   echo "no cycle of 1 to 30 holds state 11"
 end
+
+* LATEST CROSSING OF Q2B AFTER A RISING EDGE
+* Each crossing of VDD/2 is timed at the first point at or after it, from the midpoint of the last
+* rising CLK edge before that point. Cycles 1 to 30 run from the edge at 1.5 periods to the one at 31.5.
+let last = points - 1
+let now = time[1,last]
+let above = v(q2b) gt vd / 2
+let crossed = above[1,last] ne above[0,last - 1]
+let judged = (now ge 1.5 * period + edge) * (now lt 31.5 * period + edge)
+let since = now - 0.5 * period - edge
+let delay = since - floor(since / period) * period
+
+* Without a crossing there is nothing to time, so q2b_delay_max_ns is left out.
+if vecmax(crossed * judged) gt 0
+  let latest = vecmax(delay * crossed * judged) * 1e9
+  echo "q2b_delay_max_ns = $&latest"
+else
+  echo "Q2B crosses VDD/2 nowhere in cycles 1 to 30"
+end
 .endc
 .end

@@ -15,7 +15,11 @@ DELAY = 200e-12     # outputs step this long after each cycle starts
 ROTATION = ["11", "01", "00"]
 NAMES = ["time", "v(clk)", "v(q1b)", "v(q2b)", "v(xdut.q1b_inner)", "v(vdd)"]
 DECK = Path(__file__).resolve().parent / "cases" / "seq3_pulses.sp"
-GOOD_LOG = "Note: ngspice output\nsequence_ok = 1.000000e+00\nq1b_high_min = 9.300000e-01\n"
+GOOD_LOG = ("Note: ngspice output\nsequence_ok = 1.000000e+00\nq1b_high_min = 9.300000e-01\n"
+            "q2b_delay_max_ns = 1.000000e-01\n")
+RISE = 100e-12      # CLK starts to rise this long after each cycle starts
+ON_TIME = DELAY - RISE
+ON_TIME_LINE = "q2b_delay_max_ns = 0.1\n"
 
 
 def ramp(t, at):
@@ -28,13 +32,14 @@ def held(t, levels):
     return before + (levels[k] - before) * ramp(t, k * PERIOD + DELAY)
 
 
-def waves(edges=32, wrong=None, q2b_peak=VDD, glitch=None, inner=None, dip=None):
+def waves(edges=32, wrong=None, q2b_peak=VDD, glitch=None, inner=None, dip=None, late=None):
     """Columns in the order of NAMES for an ideal divider run over `edges` clock cycles.
 
     wrong maps a cycle to the state put in its place, q2b_peak is the level of Q2B in cycles 3
     and 4, glitch is a cycle in which Q2B pulses high for 50 ps, inner maps a cycle to the level
-    of the inner node and dip is the (time, level) of a 20 ps notch in the inner node."""
-    wrong, inner = wrong or {}, inner or {}
+    of the inner node, dip is the (time, level) of a 20 ps notch in the inner node and late maps
+    a cycle to the time after its start at which Q2B steps in place of DELAY."""
+    wrong, inner, late = wrong or {}, inner or {}, late or {}
     steps = [wrong.get(k, ROTATION[k % 3]) for k in range(edges)]
     q1b = [VDD * int(step[0]) for step in steps]
     q2b = [q2b_peak if k in (3, 4) else VDD * int(step[1]) for k, step in enumerate(steps)]
@@ -45,12 +50,15 @@ def waves(edges=32, wrong=None, q2b_peak=VDD, glitch=None, inner=None, dip=None)
         t = i * STEP
         phase = t - (t // PERIOD) * PERIOD
         second = held(t, q2b)
+        k = int(t // PERIOD)
+        if k in late:
+            second = q2b[k - 1] + (q2b[k] - q2b[k - 1]) * ramp(t, k * PERIOD + late[k])
         if glitch is not None:
             second = min(VDD, second + VDD * (ramp(t, glitch * PERIOD + 800e-12) - ramp(t, glitch * PERIOD + 850e-12)))
         third = held(t, node)
         if dip is not None:
             third = min(third, dip[1] + VDD * abs(t - dip[0]) / 10e-12)
-        row = [t, VDD * (ramp(phase, 100e-12) - ramp(phase, 600e-12)), held(t, q1b), second, third, VDD]
+        row = [t, VDD * (ramp(phase, RISE) - ramp(phase, 600e-12)), held(t, q1b), second, third, VDD]
         for column, value in zip(columns, row):
             column.append(value)
     return columns
@@ -82,6 +90,11 @@ def ok(columns):
 def high(columns):
     times, clk, q1b, q2b, inner, _ = columns
     return seqraw.q1b_high_min(times, clk, q1b, q2b, inner, VDD)
+
+
+def delay(columns):
+    times, clk, q1b, q2b, _, _ = columns
+    return seqraw.q2b_delay_max(times, clk, q1b, q2b, VDD)
 
 
 # READING
@@ -206,6 +219,29 @@ def test_no_state_11_is_an_error():
         high(columns)
 
 
+# Q2B DELAY
+
+@pytest.mark.parametrize("late, expected", [(None, ON_TIME), ({6: 800e-12}, 800e-12 - RISE)])
+def test_q2b_edge_on_time_and_late_in_the_low_phase(late, expected):
+    assert delay(waves(late=late)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("late", [{6: 800e-12, 27: 600e-12}, {6: 600e-12, 27: 800e-12}])
+def test_greatest_delay_in_either_order(late):
+    assert delay(waves(late=late)) == pytest.approx(800e-12 - RISE)
+
+
+# The glitch falls from 850 ps into its cycle, and the judged cycles end at the edge of cycle 31.
+@pytest.mark.parametrize("glitch, expected", [(29, 850e-12 - RISE), (32, ON_TIME)])
+def test_only_cycles_1_to_30_are_timed(glitch, expected):
+    assert delay(waves(edges=33, glitch=glitch)) == pytest.approx(expected)
+
+
+def test_q2b_never_crossing_is_an_error():
+    with pytest.raises(seqraw.RawError, match="Q2B crosses VDD/2 nowhere in cycles 1..30"):
+        delay(waves(wrong={k: "00" for k in range(32)}, q2b_peak=0))
+
+
 # MAIN
 
 def run_main(tmp_path, monkeypatch, log, columns=None):
@@ -218,18 +254,20 @@ def run_main(tmp_path, monkeypatch, log, columns=None):
 
 def test_main_agrees_with_the_log(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, GOOD_LOG) == 0
-    assert capsys.readouterr().out.splitlines() == ["raw_sequence_ok = 1", "raw_q1b_high_min = 0.9300"]
+    assert capsys.readouterr().out.splitlines() == ["raw_sequence_ok = 1", "raw_q1b_high_min = 0.9300",
+                                                    "raw_q2b_delay_max_ns = 0.1000"]
 
 
 @pytest.mark.parametrize("log, code", [
-    ("sequence_ok = 0\nq1b_high_min = 0.93\n", 1),
-    ("sequence_ok = 1\nq1b_high_min = 0.941\n", 1),
-    ("sequence_ok = 1\nq1b_high_min = 0.939\n", 0),
-    ("sequence_ok = 1\nq1b_high_min = 0.921\n", 0),
-    ("sequence_ok = 1\nq1b_high_min = 0.919\n", 1),
-    ("sequence_ok = 0\nq1b_high_min = 0.5\nsequence_ok = 1 q1b_high_min = 0.93\nraw_sequence_ok = 0\n", 0),
-    ("q1b_high_min = 0.93\n", 1),
-    ("sequence_ok = 1\n", 1),
+    ("sequence_ok = 0\nq1b_high_min = 0.93\n" + ON_TIME_LINE, 1),
+    ("sequence_ok = 1\nq1b_high_min = 0.941\n" + ON_TIME_LINE, 1),
+    ("sequence_ok = 1\nq1b_high_min = 0.939\n" + ON_TIME_LINE, 0),
+    ("sequence_ok = 1\nq1b_high_min = 0.921\n" + ON_TIME_LINE, 0),
+    ("sequence_ok = 1\nq1b_high_min = 0.919\n" + ON_TIME_LINE, 1),
+    ("sequence_ok = 0\nq1b_high_min = 0.5\nsequence_ok = 1 q1b_high_min = 0.93\nraw_sequence_ok = 0\n"
+     + ON_TIME_LINE, 0),
+    ("q1b_high_min = 0.93\n" + ON_TIME_LINE, 1),
+    ("sequence_ok = 1\n" + ON_TIME_LINE, 1),
     (None, 1),
 ])
 def test_main_compares_with_the_log(tmp_path, monkeypatch, capsys, log, code):
@@ -239,15 +277,37 @@ def test_main_compares_with_the_log(tmp_path, monkeypatch, capsys, log, code):
 
 @pytest.mark.parametrize("logged, code", [(0, 0), (1, 1)])
 def test_main_on_a_broken_sequence_compares_only_the_sequence(tmp_path, monkeypatch, capsys, logged, code):
-    log = f"sequence_ok = {logged}\nq1b_high_min = 0.2\n"
+    log = f"sequence_ok = {logged}\nq1b_high_min = 0.2\nq2b_delay_max_ns = 0.75\n"
     assert run_main(tmp_path, monkeypatch, log, waves(glitch=5)) == code
     assert capsys.readouterr().out.splitlines()[0] == "raw_sequence_ok = 0"
 
 
 def test_main_accepts_a_broken_sequence_without_held_level(tmp_path, monkeypatch, capsys):
-    log = "sequence_ok = 0\nno cycle of 1 to 30 holds state 11\n"
+    log = "sequence_ok = 0\nno cycle of 1 to 30 holds state 11\nq2b_delay_max_ns = 0.75\n"
     assert run_main(tmp_path, monkeypatch, log, waves(glitch=5)) == 0
     assert run_main(tmp_path, monkeypatch, log) == 1
+
+
+# At a period of 1 ns the two delays may differ by 4 ps.
+@pytest.mark.parametrize("logged, code", [(0.1039, 0), (0.1041, 1), (0.0961, 0), (0.0959, 1)])
+def test_main_compares_the_delay_within_period_over_250(tmp_path, monkeypatch, capsys, logged, code):
+    log = f"sequence_ok = 1\nq1b_high_min = 0.93\nq2b_delay_max_ns = {logged}\n"
+    assert run_main(tmp_path, monkeypatch, log) == code
+    assert ("more than 0.0040 apart" in capsys.readouterr().err) == bool(code)
+
+
+@pytest.mark.parametrize("line", ["", "q2b_delay_max_ns = 0.1x\n", "q2b_delay_max_ns = nan\n",
+                                  "q2b_delay_max_ns =\n"])
+def test_main_fails_without_a_delay_in_the_log(tmp_path, monkeypatch, capsys, line):
+    assert run_main(tmp_path, monkeypatch, "sequence_ok = 1\nq1b_high_min = 0.93\n" + line) == 1
+    assert "no line 'q2b_delay_max_ns = number'" in capsys.readouterr().err
+
+
+def test_main_fails_when_q2b_never_crosses(tmp_path, monkeypatch, capsys):
+    log = "sequence_ok = 0\nno cycle of 1 to 30 holds state 11\nQ2B crosses VDD/2 nowhere in cycles 1 to 30\n"
+    assert run_main(tmp_path, monkeypatch, log, waves(wrong={k: "00" for k in range(32)}, q2b_peak=0)) == 1
+    captured = capsys.readouterr()
+    assert "nowhere" in captured.err and "raw_q2b_delay_max_ns" not in captured.out
 
 
 # NGSPICE

@@ -23,6 +23,9 @@ write seq3_ascii.raw v(clk) v(q1b) v(q2b) v(xdut.q1b_inner) v(vdd)
 meas tran inner_least min v(xdut.q1b_inner) from=3.36n to=4.11n
 let sequence_ok = 1
 let q1b_high_min = inner_least / 1.2
-print sequence_ok q1b_high_min
+meas tran q2b_step when v(q2b)=0.6 cross=3
+meas tran clk_edge when v(clk)=0.6 rise=4
+let q2b_delay_max_ns = (q2b_step - clk_edge) * 1e9
+print sequence_ok q1b_high_min q2b_delay_max_ns
 .endc
 .end

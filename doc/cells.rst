@@ -468,11 +468,20 @@ falling edge of CLK, the end of the high phase, and prints sequence_ok (1 when t
 quarter period after its rising edge to the next rising edge, as a share of VDD). When no cycle
 holds state 11 it prints no q1b_high_min.
 
+The samples cannot tell when Q2B moved between them, so the deck also prints q2b_delay_max_ns, the
+latest time from the midpoint of a rising edge of CLK to a crossing of VDD/2 by Q2B before the next
+rising edge, over the same cycles. A divider whose Q2B follows its clock gives the clock-to-output
+delay, and one whose held node leaks gives a time in the low phase. Each crossing is timed at the
+first simulated point after it. When Q2B crosses nowhere the deck prints no q2b_delay_max_ns, and
+the row that reads it fails.
+
 alder/seqraw.py runs after each run of the deck (the bench's post in signoff/alder.toml). It reads
-the raw file that the deck writes and works out both figures again: the state of each cycle by
+the raw file that the deck writes and works out every figure again: the state of each cycle by
 counting the crossings of VDD/2 by Q1B and Q2B before the same sample time, with one crossing
-at most between samples, and the least level from the raw points. It fails the run when the
-figures disagree (sequence_ok exactly, q1b_high_min within 0.01).
+at most between samples, the least level from the raw points, and the delay from the interpolated
+crossings. It fails the run when the figures disagree (sequence_ok exactly, q1b_high_min within
+0.01, q2b_delay_max_ns within a 250th of the period, which covers the deck's lag of one time
+step), and when Q2B never crosses.
 
 The specification rows judge the bench at 1 GHz with VPW -0.6, 0 and +0.3 V (div3_sequence), at
 0.9 V and 250 MHz with the same three VPW (div3_sequence_low_supply) and at 100 MHz with VPW 0 and
@@ -548,15 +557,94 @@ div3_sequence_low_supply, and the last three are bench conditions.
 q1b_high_min stays above 0.83 wherever it is measured, so Q1B_INNER is not what fails. The runs
 were not taken further to find which stage loses the state.
 
-At ff, 125 C, 1.32 V, VPW +0.3 V and 100 MHz (``--corner ff --at temp=125 --at fin=1e8 --at
-vpw=0.3``) sequence_ok was 1 and q1b_high_min 0.869.
-
 signoff/skew.toml adds the kit's skewed models as corners for bench runs by hand (design review
 R2-3): sf and fs, each at 1.08 V and 1.32 V and at -40 C and 125 C. ``signoff sim
 signoff/skew.toml seq3 --corner C --at vpw=-0.6,0.3 --at fin=1e9,1e8`` at each of the eight corners
 gave sequence_ok 1 at 28 of the 32 points, with q1b_high_min 0.833 at the least. The four points
 with the fs models at 1.08 V and -40 C lose the sequence, at 1 GHz and at 100 MHz with both VPW
 limits. The first sizing held all 32.
+
+Hot edges
+~~~~~~~~~
+
+Hot fast silicon drains the held nodes fastest (design review R2-4). The project row div3_edges_hot
+runs seq3 at tt and ff, 125 C, 1.32 V and 100 MHz with VPW -0.6, 0 and +0.3 V, and asks that
+q2b_delay_max_ns stay within 0.5 ns, so that Q2B moves only after a rising edge of CLK. The cell as
+sized misses it at four of the six points. The table gives q2b_delay_max_ns on the extracted
+netlist at 125 C and 1.32 V, from ``signoff sim signoff/alder.toml seq3 --corner C --at temp=125
+--at vdd=1.32 --at fin=F --at vpw=-0.6,0,0.3`` at tt and ff (signoff 1.6c, 2026-12-22). A figure
+above 0.5 ns is a Q2B edge in the low phase of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - input
+     - tt, -0.6 V
+     - tt, 0 V
+     - tt, +0.3 V
+     - ff, -0.6 V
+     - ff, 0 V
+     - ff, +0.3 V
+   * - 100 MHz
+     - 0.254
+     - 0.233
+     - 7.754
+     - 8.814
+     - 6.694
+     - 6.094
+   * - 125 MHz
+     - 0.253
+     - 0.237
+     - 6.925
+     - 7.981
+     - 5.773
+     - 5.165
+   * - 160 MHz
+     - 0.265
+     - 0.240
+     - 0.227
+     - 0.227
+     - 4.979
+     - 4.341
+   * - 200 MHz
+     - 0.255
+     - 0.235
+     - 0.225
+     - 0.225
+     - 4.455
+     - 3.765
+   * - 250 MHz
+     - 0.254
+     - 0.238
+     - 0.222
+     - 0.230
+     - 0.206
+     - 3.326
+   * - 320 MHz
+     - 0.257
+     - 0.232
+     - 0.226
+     - 0.226
+     - 0.207
+     - 2.957
+   * - 400 MHz
+     - 0.258
+     - 0.233
+     - 0.223
+     - 0.228
+     - 0.208
+     - 0.198
+
+So at 125 C and 1.32 V the edges of Q2B follow leakage, not the clock, below 160 MHz at tt with
+VPW +0.3 V and at ff with VPW -0.6 V, below 250 MHz at ff with VPW 0 V, and below 400 MHz at ff
+with VPW +0.3 V. There Q2B rises in the low phase of state 00, and every later stage of a channel
+takes its edges from that rise. The samples at the end of each high phase still read 11, 01, 00,
+so sequence_ok is 1 at every point of the table. In the high phase of state 00 the ratioed first
+stage holds A2 low but above VSS, and when hot that lets n2b drain the floating B2; in the low phase
+n2b fights p2b, and p3b charges the floating Q2B_INNER past the buffer's threshold. No run of the
+sizing script with these points found a sizing that holds them and keeps the rows that the
+committed sizing holds, so signoff/pending lists the row as a miss.
 
 Sizing
 ~~~~~~

@@ -130,7 +130,7 @@ A later reading of the plan and the specification found five more cases. Nothing
      - The lowest input frequency is never tested on fast silicon when hot, where leakage drains the dynamic nodes fastest. The ff corner runs at -40 C.
      - seq3 and seq12 also run at ff, 125 C, 1.32 V, VPW at +0.3 V and 100 MHz, and the dynamic nodes are sized for this point.
      - Step 3 (seq3) and step 8 (seq12).
-     - Open for seq12. seq3 gave sequence_ok 1 and q1b_high_min 0.868 at this point on the extracted netlist (``signoff sim signoff/alder.toml seq3 --corner ff --at temp=125 --at fin=1e8 --at vpw=0.3``, signoff 1.6c, 2026-12-20). alder_dff_1 misses it. Listed in signoff/pending.
+     - Open. At this point the extracted alder_div3w_1 reads its sequence, but Q2B rises 6.094 ns after the CLK edge, on leakage (project row div3_edges_hot, signoff 1.6c, 2026-12-22). alder_dff_1 misses it; seq12 is not built. Listed in signoff/pending.
    * - R2-5
      - The plan's only limit on VNW was that it stay at or above VPW and VSS. That allows VNW below VDD at power-up, which forward-biases the source junction of every PMOS.
      - VNW must stay at or above VDD, VPW and VSS at all times, power-up and power-down included.

@@ -87,6 +87,10 @@ draws 0.471 nA at tt with VPW -0.6 V after stopping in any state (`benches/stand
 reaches its sequence within one input cycle of STBY falling, with no output pulse before the first edge. The sizing script found no sizing of the divider that passes every
 point, so it keeps the best of 145 candidates, and the points it misses (0.9 V at tt and ff, the fs
 models at -40 C, and div3_sequence at ff with VPW 0 V after power-up) stand in `signoff/pending`.
+At 125 C and 1.32 V the divider's Q2B rises on leakage in the low phase of the clock, not after a
+clock edge, below 160 MHz at tt with VPW +0.3 V and at ff with VPW -0.6 V, below 250 MHz at ff with
+VPW 0 V and below 400 MHz at ff with VPW +0.3 V (project row div3_edges_hot, a listed miss;
+doc/cells.rst, section Hot edges).
 doc/cells.rst gives the circuits, their operating
 conditions and their bench results. The three slices have Liberty views at tt, ss and ff
 (`lib/`), which pass the sign-off's liberty check and its arcs check but for four energy items,

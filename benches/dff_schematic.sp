@@ -1,5 +1,5 @@
 * alder_dff_1: Q follows D over 16 rising edges of CLK at fin
-* D changes a quarter period after each rising edge, while CLK is high, as in a divider.
+* D changes a quarter period after each rising edge, while CLK is high.
 .param tedge=20p period={1/fin}
 
 vdd vdd 0 {vdd}

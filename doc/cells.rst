@@ -28,6 +28,9 @@ Supplies and bias
      - n-well, isolation ring and nBuLay, body of every PMOS, Metal3 strip
      - VDD
 
+Below 1.6 V minus VDD, VPW takes the gate-to-body and drain-to-body voltage of an NMOS past the
+1.6 V maximum of the kit's sg13_lv models.
+
 VNW must stay at or above VDD, VPW and VSS at all times, during power-up and power-down as well.
 With VNW below VDD, every PMOS source junction is forward biased and injects current into the
 isolated p-well and the substrate, which can trigger latch-up. The supply sequence must therefore
@@ -229,8 +232,11 @@ At the extra points the flip-flop does not hold. On its extracted netlist at ff,
 100 MHz (``--corner ff --at temp=125 --at vpw=-0.6,0,0.3 --at fin=1e8``), q_follows_d was 1 at
 VPW -0.6 V (q_margin 0.979) and 0 at VPW 0 V and +0.3 V (4 errors each, q_margin -0.008 both). In
 a 5 ns low phase the leakage of fast silicon at 125 C moves the held nodes across their
-thresholds. This is the case R2-4 of the design review, which the divider benches must meet, and
-signoff/pending lists it.
+thresholds. That holds for the bench's D, which changes a quarter period after the rising edge.
+With D changing just after the rising edge, as in a divider, the extracted flip-flop also loses Q
+at ff, 125 C, 1.32 V with VPW -0.6 V and at tt, 125 C, 1.32 V with VPW +0.3 V; the bench does not
+run that timing. This is the case R2-4 of the design review, which the divider benches must meet,
+and signoff/pending lists it.
 
 alder_div3w_1
 -------------

@@ -69,8 +69,10 @@ TSPC toggle flip-flop, and the TSPC cell has not been probed past 0.20 ns.
 
 Each cell has a sequence of input vectors, one every step_ns (2 ns, from signoff/alder.toml), that
 passes every timing arc. An arc's delay and slew are those of its slowest occurrence in the
-sequence. The dividers start from their ``start`` values in signoff/alder.toml, which the Liberty
-takes as state 0.
+sequence. The CLK arcs of alder_div3w_1 lengthen after shorter clock phases, and the tables hold
+for 2 ns phases; at 1 GHz the CLK to Q2B rise at ss exceeds its table by more than 5 %. The
+dividers start from their ``start`` values in signoff/alder.toml, which the Liberty takes as state
+0.
 
 Arcs and constraints
 ~~~~~~~~~~~~~~~~~~~~
@@ -138,7 +140,10 @@ Liberty. At ff the same state of alder_div3w_1 draws 0.63 mW. The TSPC alder_div
 stage. Its figures at tt are 8.0 to 10.1 nW in three states and 4.6 uW with CLK and Q high, where the
 operating point loses the state and the last 0.2 ns of the step still carry the edge's current.
 Parked for 200 ns in benches/div2_energy.sp the cell settles to 0.10 to 0.64 nA (doc/cells.rst),
-so these Liberty figures stand high, and signoff/pending lists them.
+so these Liberty figures stand high, and signoff/pending lists them. For alder_div3w_1 the
+operating point settles floating nodes that a parked cell holds for microseconds, so its
+leakage_power in state 11 stands well below what the parked cell draws, and a power estimate from
+it is low.
 
 The internal energy of a step is the supply energy (VDD and VNW) from the start of its input ramp
 to the start of the next, less the settled power at the end of the step over the whole window,

@@ -35,7 +35,7 @@ Findings of the design review
      - Q1b of the wired divide-by-3 keeps its 1 only by timing at 1.2 V. Long clock phases (signoff's logic vectors, 100 MHz input) can lose it, and a stopped clock in standby can leave a ratioed stage drawing microamperes where reverse bias is meant to save nanoamperes.
      - Specification rows at 100 MHz with forward bias at every corner, a standby bench with the clock parked under reverse bias, step_ns on dynamic cells, and a static-fed variant (alder_div3s_1) if the paper's topology loses Q1b. The architecture plan, section The wired divide-by-3.
      - Rows div3_sequence_slow_clock and div3_standby, seq3 with 10 ns pauses at each clock level, and ``signoff run --only logic`` on alder_div3w_1. Step 3 (seq3 and the slowest clock) and step 6 (the standby input and its bench).
-     - Closed. The standby input and its bench came in step 6: with STBY high the sized alder_div3w_1 draws 0.471 nA at tt with VPW -0.6 V after stopping in any of the three states (doc/cells.rst, section Standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V (doc/cells.rst), which signoff/pending lists. Without standby the parked cell draws up to 0.23 mW at tt through its ratioed stages at the DC operating point of the Liberty of step 4, against the 1 nA of div3_standby.
+     - Closed. The standby input and its bench came in step 6: with STBY high the sized alder_div3w_1 draws 0.471 nA at tt with VPW -0.6 V after stopping in any of the three states (doc/cells.rst, section Standby). alder_div3w_1 and alder_div2_1 set step_ns = 2 and pass signoff's logic check at tt, ss and ff. div3_sequence_slow_clock passes at every corner. seq3 at 50 MHz, which holds each clock level for 10 ns, gave sequence_ok 1 at tt with VPW -0.6, 0 and +0.3 V on the extracted netlist (q1b_high_min 0.872, 0.861 and 0.853; ``signoff sim signoff/alder.toml seq3 --corner tt --at fin=5e7 --at vpw=-0.6,0,0.3``, signoff 1.6c, 2026-12-20). The paper's topology keeps Q1b there, so alder_div3s_1 is not drawn. alder_dff_1 still loses Q at ff, 125 C, 1.32 V and 100 MHz with VPW at 0 and +0.3 V, and with D changing just after the rising edge also at ff with VPW -0.6 V and at tt, 125 C, 1.32 V with VPW +0.3 V (doc/cells.rst), which signoff/pending lists. Without standby the parked cell draws up to 0.23 mW at tt through its ratioed stages at the DC operating point of the Liberty of step 4, against the 1 nA of div3_standby.
    * - DR-4
      - major
      - With a guard band of 2.2 um, a kit cell abutting the macro puts its NWell 1.96 um (side) or 1.81 um (top) from our nBuLay, against NBL.d of 2.2 um. Two mirrored kit rows generate nBuLay 2.96 um from ours, against NBL.c of 3.2 um. The default macro halo of 40 um hides both.

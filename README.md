@@ -52,6 +52,9 @@ them with the ones just built, so they can't drift from their generators.
 | VPW | isolated p-well, body of every NMOS, Metal3 strip | 0 V, from -0.6 V to +0.3 V |
 | VNW | n-well, ring and nBuLay, body of every PMOS, Metal3 strip | VDD |
 
+Below 1.6 V minus VDD, VPW takes the gate-to-body and drain-to-body voltage of an NMOS past the
+1.6 V maximum of the kit's sg13_lv models.
+
 VNW must stay at or above VDD, VPW and VSS at all times, including power-up and power-down.
 Otherwise the PMOS source junctions are forward biased and can trigger latch-up.
 

@@ -112,23 +112,25 @@ else the plan asks for is listed in `signoff/pending` with its reason, and CI pr
 core-minutes.
 
 The figures below come from one run of `.ci/run` on a fresh clone of main under
-`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-21, at commit 691015a, which adds the
-standby input of alder_div3w_1 with its bench and rows and the divider sized by the script. CPU
-time is user plus system time of the step and its children.
+`taskset -c 0,1`, with an empty HOME and CI=true, on 2026-12-22, at commit dfaf0b4, which adds the
+project row div3_edges_hot (six runs of seq3 at 100 MHz). CPU time is user plus system time of the
+step and its children.
 
 | step | wall | CPU | core-minutes | budget (core-minutes) |
 |---|---|---|---|---|
-| set-up (`make venvs`) | 36 s | 35 s | 0.58 | 3 |
-| views (`make views`) | 14 s | 15 s | 0.25 | 2 |
-| test (`make test`: extraction, unit tests, characterisation, recheck, slices block, kit's divider, sign-off and hand calculation) | 1221 s | 2137 s | 35.6 | 73 (extraction 2, unit tests 2, characterisation 30, slices block 5, kit's divider 4, sign-off 30) |
-| whole run | 1271 s | 2192 s | 36.5 | 100 |
+| set-up (`make venvs`) | 30 s | 29 s | 0.49 | 3 |
+| views (`make views`) | 12 s | 13 s | 0.22 | 2 |
+| test (`make test`: extraction, unit tests, characterisation, recheck, slices block, kit's divider, sign-off and hand calculation) | 812 s | 1395 s | 23.3 | 73 (extraction 2, unit tests 2, characterisation 30, slices block 5, kit's divider 4, sign-off 30) |
+| whole run | 855 s | 1438 s | 24.0 | 100 |
 
-In that run the sign-off's spec check took 661 s of wall time, its arcs check 185 s, its faults
-116 s and its logic check 110 s, running side by side. The standby bench runs six transients of
-32 us for each of its 13 points. The characteriser's workers counted 437 s of CPU (7.3
-core-minutes) for three cells at three corners, of which alder_div3w_1 took 333 s with its clear
-pin's searches, over the 6 core-minutes that three of the fifteen cells may take from the 30 for
-characterisation. The run at commit f90bfd1, before the standby input, took 788 s of wall time and
-1307 s of CPU, with a spec check of 348 s. `make refdiv` was timed alone in a clone of commit
+In that run the sign-off's spec check took 416 s of wall time, its arcs check 98 s, its faults
+83 s and its logic check 69 s, running side by side. The standby bench runs six transients of
+32 us for each of its 13 points. The characteriser's workers counted 285 s of CPU (4.7
+core-minutes) for three cells at three corners, of which alder_div3w_1 took 212 s. The run at
+commit 691015a, with the same characterisation and no div3_edges_hot, took 1271 s of wall time and
+2192 s of CPU, with a spec check of 661 s, and its characteriser's workers counted 437 s of CPU,
+333 s of it for alder_div3w_1; what made that run slower was not looked into. The run at commit
+f90bfd1, before the standby input, took 788 s of wall time and 1307 s of CPU, with a spec check of
+348 s. `make refdiv` was timed alone in a clone of commit
 d8b070a under `taskset -c 0,1`: 55 s of wall time and 61 s of CPU (1.0 core-minute) for the flow,
 the schematic and the extraction. The recheck and `make block` were not timed on their own.

@@ -233,14 +233,14 @@ At the extra points the flip-flop does not hold. On its extracted netlist at ff,
 VPW -0.6 V (q_margin 0.979) and 0 at VPW 0 V and +0.3 V (4 errors each, q_margin -0.008 both). In
 a 5 ns low phase the leakage of fast silicon at 125 C moves the held nodes across their
 thresholds. That holds for the bench's D, which changes a quarter period after the rising edge.
-With D changing just after the rising edge, as in a divider, the extracted flip-flop also loses Q
-at ff, 125 C, 1.32 V with VPW -0.6 V and at tt, 125 C, 1.32 V with VPW +0.3 V. A scratch copy of
-the bench with each D edge 100 ps after the rising edge of CLK, run with ``signoff sim
+With D changing just after the rising edge, as in a divider, the flip-flop also fails at ff with
+VPW -0.6 V and at tt, 125 C, 1.32 V with VPW +0.3 V: a scratch copy of the bench with each D edge
+100 ps after the rising edge of CLK, run on the extracted netlist with ``signoff sim
 signoff/alder.toml dff_schematic --corner C --at temp=125 --at vdd=1.32 --at fin=1e8 --at
 vpw=-0.6,0,0.3`` (signoff 1.6c, 2026-12-22), gave q_follows_d 0 with 4 errors at ff with every VPW
 (q_margin -0.009, -0.008 and -0.008) and at tt with VPW +0.3 V (-0.009), and 1 at tt with -0.6 and
-0 V (0.976 and 0.977). The committed bench does not run that timing. This is the case R2-4 of the design review, which the divider benches must meet,
-and signoff/pending lists it.
+0 V (0.976 and 0.977). The committed bench does not run that timing. This is the case R2-4 of the
+design review, which the divider benches must meet, and signoff/pending lists it.
 
 alder_div3w_1
 -------------

@@ -131,6 +131,6 @@ commit 691015a, with the same characterisation and no div3_edges_hot, took 1271 
 2192 s of CPU, with a spec check of 661 s, and its characteriser's workers counted 437 s of CPU,
 333 s of it for alder_div3w_1; what made that run slower was not looked into. The run at commit
 f90bfd1, before the standby input, took 788 s of wall time and 1307 s of CPU, with a spec check of
-348 s. `make refdiv` was timed alone in a clone of commit
-d8b070a under `taskset -c 0,1`: 55 s of wall time and 61 s of CPU (1.0 core-minute) for the flow,
-the schematic and the extraction. The recheck and `make block` were not timed on their own.
+348 s. `make refdiv` was timed alone in a clone of commit d8b070a under `taskset -c 0,1`: 55 s of
+wall time and 61 s of CPU (1.0 core-minute) for the flow, the schematic and the extraction. The
+recheck and `make block` were not timed on their own.
